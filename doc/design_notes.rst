@@ -1,0 +1,144 @@
+Design notes
+============
+
+Each failure met while the macro was designed is kept here with its cause and its fix. The
+runs named are ``signoff sim`` runs of the schematic unless a note says otherwise.
+
+Sense amplifier and output latch
+--------------------------------
+
+False pass-gate offset
+   The first offset bench started from a DC operating point with both latch nodes near VDD,
+   where the NMOS equalizer is off. The nodes kept 130 mV between them and the bench showed a
+   pass-gate offset of -5.5 mV that the circuit does not have. The bench now starts from a
+   previous decision (OUT low, OUTB high) and equalizes for 1 ns before the read.
+
+Offset in the wrong units
+   The split was first applied as a difference of bitline restore levels, which the read
+   amplifies by about 1.5 before the latch is powered. The offset was therefore understated.
+   The bench now reads the bitline split at PWR at the flip point.
+
+Slow output latch at ss_cold
+   With 0.2 um stacks the output latch left Q short of 90% of its swing 2.8 ns after OLE at
+   ss_cold. The stacks are 0.3 um and the keeper PMOS is 0.3 um long, so it gives way sooner.
+
+Common mode after a long stop at ss_cold
+   With the latch nodes discharged and only 0.14 ns between the start of the sample and the
+   release of the precharge, the sampled common mode reached 89.5% of VDD at ss_cold, below
+   the 90% row. The precharge needs about 0.17 ns to lift the nodes through the pass gates.
+   The phase generator leaves 0.22 ns at tt and 0.37 ns at ss_cold, and the stop bench now
+   uses the 0.22 ns gap, which gives 94.5% at ss_cold.
+
+Timing chain
+------------
+
+Merged net names
+   ngspice folds the case of net names, so a delayed PWR named ``PWR_D`` merged with a stack
+   node named ``pwr_d`` and OLE oscillated. Every internal net of the phase generator now has
+   a distinct name.
+
+Slow first cut of the phase generator
+   The first sizing gave 80 to 200 ps a stage and 1.6 ns from the clock edge to WLE at tt.
+   The line drivers were enlarged, WLE was split into a request gate and a NAND3, and the
+   write delay before the word line now comes from the gate depth alone (0.43 ns from WRI to
+   the word line at tt, against 0.13 ns for the bitline to fall to half).
+
+Word line open for half a nanosecond
+   In the first core run the delay line started when the RWL detector tripped, so the
+   window held the detector, the tap, the sample-done latch and the whole decoder fall path
+   (0.27 ns from WLE to the word line at tt). The word line stayed open about 0.5 ns, the
+   bitline split reached 1.07 V at PWR and the columns drew 747 fJ a read, most of it to
+   restore one bitline from near ground. The delay line now starts from WLE on reads, so the
+   decoder delay appears on both edges and cancels, and the tap pulls WLE down directly. The
+   split at PWR fell to 0.23 V at tt with trim code 00.
+
+Slow start of the sample
+   The sample was set through an inverted copy of EQ and an NMOS stack, which took 400 ps
+   from EQ to SMP_N. The sample stage now senses the EQ line with a PMOS stack, two stages
+   in all.
+
+Missed replica pulse
+   With a short word-line pulse, a latch that records that RWL rose (SEEN) missed it when it
+   was set from the detector output or through a three-device stack against a minimum
+   keeper, and the read hung with PWR and OLE low. RWL now drives the device next to the
+   output and the keeper is 1 um long. Note that code 00 leaves the word line at 80 to 88%
+   of VDD at its peak, so the margin of this latch is small.
+
+Sample end lost behind DONE
+   With DONE in the set stack of SEEN, a fast replica could fall just as DONE rose, so
+   SMP_N never rose again. RWL is latched during SENSE and DONE acts only in the release
+   stack.
+
+Operating point of the core benches at ss_cold
+   The kickback bench was still in gmin stepping after 22 minutes at ss_cold. The macro
+   benches now ramp the supplies from zero and skip the operating point. With a 1 ns ramp
+   the energy bench stopped at 1.3 ns with 'timestep too small' in a bench buffer, so the
+   ramp takes 1.5 ns.
+
+Operating point at ss_cold
+   The operating point of the phase benches failed with 'timestep too small' in a bench
+   buffer at ss_cold. The benches now ramp the supplies from zero in 1 ns and skip the
+   operating point, which also shows that every phase comes up idle at power-up.
+
+Controller
+----------
+
+Kit cell models in Icarus
+   Icarus rejects the timing checks of the kit's standard-cell Verilog. The build strips the
+   specify blocks and the delayed nets that they drive before the controller is compiled for
+   the pattern bench.
+
+Bridge delays in d_cosim
+   The XSPICE bridges default to a 1 ns delay, which moved every controller output by a
+   nanosecond. The bridges of the pattern bench set 1 ps and 50 ps edges.
+
+Macro benches
+-------------
+
+Every transient ran twice
+   In batch mode ngspice runs the deck's ``.tran`` line after the control block, and a
+   ``run`` inside the control block repeated it. Each macro bench took twice its time and the
+   second pass broke the measures. The control blocks now only set the thread count.
+
+First write lost after reset
+   The first access bench wrote at the second edge after RST_N rose, and that write never
+   happened. The reset-release flag passes two flip-flops and the clock gate samples it
+   while the clock is low, so the first access can start on the third edge after RST_N rises.
+   The benches now leave two quiet cycles after reset, and a test of the bench generator
+   checks it. The README states the same rule.
+
+Measures at a measured time
+   ngspice refused ``find ... at=t_pwr`` with a time taken by an earlier measure, and refused
+   the two-node form ``v(a,b)`` on nets inside the core. The kickback bench now repeats the
+   event in each ``find ... when`` and writes the difference with ``par()``.
+
+Read energy
+-----------
+
+Read current over its row
+   The first cut drew 11.19 uA in the read_current bench at tt, against 10 uA, mostly
+   because the word line stayed open 0.5 ns (see the timing chain above). With the delay line
+   started by WLE it draws 10.69 uA, and the energy bench gives 1277 fJ a read: 513 fJ in the
+   columns, 608 fJ in the timing chain with its lines, 109 fJ in the rows and 47 fJ in the
+   core input buffers. A third trial halved the pass gates to 0.5 um, which the sampling from
+   VDD allows. It gave 1228 fJ a read, an offset sigma of 9.4 mV over 40 samples at tt and a
+   long-stop common mode of 93.2% at ss_cold, but it was not taken into this change because
+   the pattern bench had been run at every corner on the 1.0 um gates. The row stays open
+   until the phase logic and the line drivers are trimmed.
+
+Cases shown by simulation
+-------------------------
+
+Word line reopened by a late WLEN
+   The reopen bench lets SENSE fall 0.3 ns before WLEN at the end of a read. With the
+   sample-done latch cleared by SENSE alone (a temporary edit, not kept), the word line rose
+   again to 1231 mV at tt before the precharge was back on. With the latch cleared only when
+   SENSE, WLEN and the delayed WLEN are all low, the word line stays at 15 mV at tt and 34 mV at
+   ss_cold.
+
+Latch nodes discharged by a long stop
+   The stop bench starts a read with both latch nodes at 0 V. With the pass gates opened only
+   after the precharge was off (a temporary edit, not kept), the sampled common mode was 85.6%
+   of VDD at tt and the latch split 34 mV for a 40 mV bitline split. With the pass gates
+   opened while the precharge is still on, the common mode is 97.7% at tt and the split is
+   the same as from mid-supply or larger.

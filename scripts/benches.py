@@ -1,0 +1,417 @@
+"""Type out the macro-level benches: clocked sequences of writes and reads as PWL sources."""
+
+import sys
+
+WORDS = 16
+BITS = 16
+TRIM_CODE = 0
+EDGE = 50e-12
+# the first edge waits for the core to settle after the supply ramp
+START = 5e-9
+
+# distinct words whose 16 bit columns also differ; each even word is followed
+# by its complement, so every data bit flips between those two writes
+COLUMN_CODES = [0x0F, 0x33, 0x55, 0x17, 0x2B, 0x4D, 0x71, 0x8E,
+                0x1E, 0x3C, 0x5A, 0x66, 0x96, 0xA9, 0xC3, 0xE8]
+
+
+def pattern_words():
+    words = []
+    for pair in range(WORDS // 2):
+        word = sum(((COLUMN_CODES[bit] >> pair) & 1) << bit for bit in range(BITS))
+        words += [word, word ^ 0xFFFF]
+    return words
+
+
+def check_pattern(words):
+    columns = [tuple((word >> bit) & 1 for word in words) for bit in range(BITS)]
+    assert len(set(words)) == WORDS, "words repeat"
+    assert len(set(columns)) == BITS, "bit columns repeat"
+
+
+def cycle(kind="idle", address=0, data=0, period=10e-9, reset=False, reset_at=None):
+    return {"kind": kind, "address": address, "data": data, "period": period,
+            "reset": reset, "reset_at": reset_at}
+
+
+class Timeline:
+    """Input levels for each pin, changed a quarter period ahead of each rising edge."""
+
+    def __init__(self, cycles):
+        self.cycles = cycles
+        self.edges = []
+        self.levels = {}
+        time = START
+        for index, step in enumerate(cycles):
+            # inputs move a quarter of the previous period ahead of the edge, so a long
+            # cycle never moves them back before the last change
+            setup = time - cycles[index - 1]["period"] / 4 if index else 0.0
+            self.edges.append(time)
+            self.set("RST_N", setup, 0 if step["reset"] else 1)
+            if step["reset_at"] is not None:
+                self.set("RST_N", time + step["reset_at"], 0)
+            self.set("CS", setup, int(step["kind"] != "idle"))
+            self.set("WE", setup, int(step["kind"] == "write"))
+            if step["kind"] != "idle":
+                for bit in range(4):
+                    self.set(f"A{bit}", setup, (step["address"] >> bit) & 1)
+            if step["kind"] == "write":
+                for bit in range(BITS):
+                    self.set(f"D{bit}", setup, (step["data"] >> bit) & 1)
+            time += step["period"]
+        self.stop = time
+
+    def set(self, pin, time, level):
+        self.levels.setdefault(pin, []).append((time, level))
+
+    def pwl(self, pin):
+        points = ["0 0"]
+        level = 0
+        for time, new in self.levels.get(pin, []):
+            if new == level:
+                continue
+            points += [f"{time * 1e9:.4f}n {{{level_expr(level)}}}", f"{(time + EDGE) * 1e9:.4f}n {{{level_expr(new)}}}"]
+            level = new
+        return " ".join(points)
+
+    def clock(self):
+        points = ["0 0"]
+        for edge, step in zip(self.edges, self.cycles):
+            fall = edge + step["period"] / 2
+            points += [f"{edge * 1e9:.4f}n 0", f"{(edge + EDGE) * 1e9:.4f}n {{vdd}}",
+                       f"{fall * 1e9:.4f}n {{vdd}}", f"{(fall + EDGE) * 1e9:.4f}n 0"]
+        return " ".join(points)
+
+
+def level_expr(level):
+    return "vdd" if level else "0"
+
+
+def sources(timeline, pins, supply):
+    lines = ["* bench inputs through kit buffers"]
+    for pin in pins:
+        wave = timeline.clock() if pin == "CLK" else timeline.pwl(pin)
+        lines.append(f"vsource_{pin.lower()} {pin}_SOURCE 0 pwl({wave})")
+        lines.append(f"xdrive_{pin.lower()} {pin} {pin}_SOURCE {supply} 0 sg13g2_buf_1")
+    return lines
+
+
+def trim_ties(supply):
+    lines = ["* trim code held static"]
+    for bit in range(2):
+        level = "vdd" if (TRIM_CODE >> bit) & 1 else "0"
+        lines.append(f"vsource_trim{bit} TRIM{bit}_SOURCE 0 pwl(0 0 1.5n {{{level}}})")
+        lines.append(f"xdrive_trim{bit} TRIM{bit} TRIM{bit}_SOURCE {supply} 0 sg13g2_buf_1")
+    return lines
+
+
+def output_loads(supply):
+    lines = ["* each output drives one flip-flop input and 5 fF of wire"]
+    for bit in range(BITS):
+        lines.append(f"xload_q{bit} QLOAD{bit} QLOAD_N{bit} 0 Q{bit} {supply} {supply} 0 sg13g2_dfrbp_1")
+        lines.append(f"cwire_q{bit} Q{bit} 0 5f")
+    return lines
+
+
+INPUT_PINS = ["CLK", "RST_N", "CS", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
+BUS = {
+    "A": " ".join(f"A{bit}" for bit in range(4)),
+    "D": " ".join(f"D{bit}" for bit in range(BITS)),
+    "Q": " ".join(f"Q{bit}" for bit in range(BITS)),
+    "AQ": " ".join(f"AQ{bit}" for bit in range(4)),
+    "DQ": " ".join(f"DQ{bit}" for bit in range(BITS)),
+}
+KIT_CELLS = ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CORE_FILES = [".include $ROOT/spice/lyssram_buffer.spice", ".include $ROOT/spice/lyssram_core.spice"]
+TOP_FILES = CORE_FILES + [".include $ROOT/spice/lyssram.spice", ".include $ROOT/build/ctrl/lyssram_ctrl.spice"]
+
+
+# supplies ramp up from zero and the run skips the operating point, which does not
+# converge for the whole core at ss_cold; every latch then comes up from power-up
+RAMP = "pwl(0 0 1.5n {vdd})"
+
+
+def supplies():
+    return [f"vcore VDD 0 {RAMP}", f"vcontrol VDDC 0 {RAMP}", f"vbench VBENCH 0 {RAMP}"]
+
+
+def top_instance():
+    return [f"xdut CLK RST_N CS WE {BUS['A']} {BUS['D']} TRIM0 TRIM1 {BUS['Q']} VDD VDDC 0 lyssram"]
+
+
+def header(title, files):
+    return [title, KIT_CELLS] + files + [""] + supplies() + [""]
+
+
+def reads_checked(timeline, expected, first_read, label):
+    """Measures that sample Q just before the next rising edge and count wrong bits."""
+    lines = []
+    totals = []
+    for index, (cycle_index, word) in enumerate(expected):
+        sample = timeline.edges[cycle_index + 1] - 0.5e-9
+        terms = []
+        for bit in range(BITS):
+            name = f"{label}{index}_q{bit}"
+            lines.append(f".meas tran {name} find v(Q{bit}) at={sample * 1e9:.4f}n")
+            want = (word >> bit) & 1
+            test = f"{name} > vdd/2" if want else f"{name} < vdd/2"
+            terms.append(f"({test} ? 0 : 1)")
+        lines.append(f".meas tran {label}{index}_wrong param='{' + '.join(terms)}'")
+        totals.append(f"{label}{index}_wrong")
+    return lines, totals
+
+
+def access_deck():
+    words = [0xA5C3, 0x5A3C]
+    # the first access may start on the third edge after reset; the quiet cycles are short to save time
+    quiet = 5e-9
+    cycles = [cycle(reset=True, period=quiet), cycle(period=quiet), cycle(period=quiet),
+              cycle("write", 2, words[0]), cycle("write", 9, words[1]),
+              cycle("read", 2), cycle("read", 9), cycle("read", 2)]
+    timeline = Timeline(cycles)
+    lines = header("lyssram read access, clock edge to output", TOP_FILES)
+    lines += sources(timeline, INPUT_PINS, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += [""] + top_instance() + [""]
+
+    # the reads of cycles 6 and 7 each flip every output
+    names = []
+    for read in (6, 7):
+        edge = timeline.edges[read]
+        for bit in range(BITS):
+            rising = (words[1 if read == 6 else 0] >> bit) & 1
+            name = f"t_r{read}_q{bit}"
+            lines.append(f".meas tran {name} trig v(CLK) val='vdd/2' rise=1 td={(edge - 1e-9) * 1e9:.4f}n "
+                         f"targ v(Q{bit}) val='vdd/2' {'rise' if rising else 'fall'}=1 td={(edge - 1e-9) * 1e9:.4f}n")
+            names.append(name)
+    lines.append(f".meas tran t_access_s param='{nested('max', names)}'")
+    lines.append(".meas tran t_access_ns param='t_access_s * 1e9'")
+    lines += control(timeline.stop, "0.1n")
+    return "\n".join(lines) + "\n"
+
+
+def pattern_deck():
+    words = pattern_words()
+    check_pattern(words)
+    cycles = [cycle(reset=True), cycle(), cycle()]
+    cycles += [cycle("write", address, words[address]) for address in range(WORDS)]
+    # reset falls in the middle of a write to word 6, with the word line open
+    interrupted = 6
+    cycles.append(cycle("write", interrupted, words[interrupted] ^ 0xFFFF, reset_at=2.5e-9))
+    cycles += [cycle(reset=True), cycle(), cycle()]
+    first_read = len(cycles)
+    cycles += [cycle("read", address) for address in range(WORDS)]
+    cycles.append(cycle())
+    timeline = Timeline(cycles)
+
+    lines = header("lyssram pattern, 16 distinct words written and read back, reset during a write",
+                   CORE_FILES)
+    lines += [
+        "* controller register-transfer design through d_cosim",
+        ".model controller d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/ctrl/lyssram_ctrl.vvp\"]",
+        ".model to_digital adc_bridge(in_low='vdd*0.3' in_high='vdd*0.7' rise_delay=1p fall_delay=1p)",
+        ".model to_analog dac_bridge(out_low=0 out_high='vdd' t_rise=50p t_fall=50p)",
+    ]
+    digital_in = " ".join(f"{pin}_DIGITAL" for pin in INPUT_PINS)
+    outputs = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
+    digital_out = " ".join(f"{pin}_DIGITAL" for pin in outputs)
+    lines.append(f"abridge_in [{' '.join(f'{pin}_BENCH' for pin in INPUT_PINS)}] [{digital_in}] to_digital")
+    lines.append(f"acontroller [{digital_in}] [{digital_out}] controller")
+    lines.append(f"abridge_out [{digital_out}] [{' '.join(f'{pin}_LEVEL' for pin in outputs)}] to_analog")
+    lines.append("* controller outputs reach the core through kit buffers on the controller supply")
+    for pin in outputs:
+        lines.append(f"xdrive_{pin.lower()} {pin} {pin}_LEVEL VDDC 0 sg13g2_buf_1")
+    for pin in ("PCH_N", "WLEN", "SENSE", "WREN"):
+        lines.append(f"cwire_{pin.lower()} {pin} 0 3f")
+    lines += [""]
+    for line in sources(timeline, INPUT_PINS, "VBENCH"):
+        if line.startswith("vsource_"):
+            parts = line.split(" ", 2)
+            pin = parts[1].replace("_SOURCE", "")
+            lines.append(f"{parts[0]} {pin}_BENCH {parts[2]}")
+    lines += trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
+
+    expected = [(first_read + address, words[address]) for address in range(WORDS) if address != interrupted]
+    checks, totals = reads_checked(timeline, expected, first_read, "read")
+    lines += checks
+    lines.append(f".meas tran errors param='{' + '.join(totals)}'")
+    lines += control(timeline.stop, "0.2n")
+    return "\n".join(lines) + "\n"
+
+
+def read_current_deck():
+    words = [0x5555, 0xAAAA]
+    fast = 10e-9
+    slow = 100e-9
+    cycles = [cycle(reset=True), cycle(), cycle(), cycle("write", 0, words[0]), cycle("write", 1, words[1]),
+              cycle(period=slow)]
+    first_read = len(cycles)
+    cycles += [cycle("read", index % 2, period=slow) for index in range(5)] + [cycle()]
+    timeline = Timeline(cycles)
+    lines = header("lyssram supply current reading a checkerboard at 10 MHz", TOP_FILES)
+    lines += sources(timeline, INPUT_PINS, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += [""] + top_instance() + [""]
+
+    # the first read only sets the outputs, the next four each flip all of them
+    start = timeline.edges[first_read + 1] - 1e-9
+    stop = start + 4 * slow
+    lines.append(f".meas tran i_vdd_a avg i(vcore) from={start * 1e9:.4f}n to={stop * 1e9:.4f}n")
+    lines.append(".meas tran i_vdd_ua param='-i_vdd_a * 1e6'")
+    lines.append(f".meas tran i_vddc_a avg i(vcontrol) from={start * 1e9:.4f}n to={stop * 1e9:.4f}n")
+    lines.append(".meas tran i_vddc_ua param='-i_vddc_a * 1e6'")
+    expected = [(first_read + index, words[index % 2]) for index in range(1, 5)]
+    checks, totals = reads_checked(timeline, expected, first_read, "read")
+    lines += checks
+    lines.append(f".meas tran errors param='{' + '.join(totals)}'")
+    lines += control(timeline.stop, "1n")
+    return "\n".join(lines) + "\n"
+
+
+def standby_deck():
+    cycles = [cycle(reset=True), cycle(), cycle(), cycle("write", 3, 0x1234), cycle("read", 3), cycle(period=1e-6)]
+    timeline = Timeline(cycles)
+    lines = header("lyssram standby current, clock stopped low", TOP_FILES)
+    lines += sources(timeline, INPUT_PINS, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += [""] + top_instance() + [""]
+    stop = timeline.stop
+    lines.append(f".meas tran i_core_a avg i(vcore) from={(stop - 200e-9) * 1e9:.4f}n to={stop * 1e9:.4f}n")
+    lines.append(f".meas tran i_control_a avg i(vcontrol) from={(stop - 200e-9) * 1e9:.4f}n to={stop * 1e9:.4f}n")
+    lines.append(".meas tran i_vdd_na param='-(i_core_a + i_control_a) * 1e9'")
+    lines.append(".meas tran i_core_na param='-i_core_a * 1e9'")
+    lines.append(".meas tran i_control_na param='-i_control_a * 1e9'")
+    lines += control(stop, "5n")
+    return "\n".join(lines) + "\n"
+
+
+def enable_waves(timeline, delay=0.3e-9):
+    """Core inputs shaped as the controller gives them: pulses for the high phase, registers at the edge."""
+    waves = {}
+
+    def add(pin, time, level):
+        waves.setdefault(pin, []).append((time, level))
+
+    for edge, step in zip(timeline.edges, timeline.cycles):
+        kind = step["kind"]
+        fall = edge + step["period"] / 2
+        pulses = {"PCH_N": kind != "idle", "WLEN": kind != "idle", "SENSE": kind == "read", "WREN": kind == "write"}
+        for pin, on in pulses.items():
+            if on:
+                add(pin, edge + delay, 1)
+                add(pin, fall + delay, 0)
+        if kind != "idle":
+            for bit in range(4):
+                add(f"AQ{bit}", edge + delay, (step["address"] >> bit) & 1)
+        if kind == "write":
+            for bit in range(BITS):
+                add(f"DQ{bit}", edge + delay, (step["data"] >> bit) & 1)
+    return waves
+
+
+def kickback_deck():
+    address = 5
+    word = 0x6C93
+    cycles = [cycle(), cycle("write", address, word), cycle("read", address), cycle()]
+    timeline = Timeline(cycles)
+    timeline.levels = enable_waves(timeline)
+    pins = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
+    lines = header("lyssram kickback onto the bitlines during regeneration", CORE_FILES)
+    lines += sources(timeline, pins, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
+
+    read_edge = timeline.edges[2]
+    window = f"td={read_edge * 1e9:.4f}n"
+    lines.append(f".meas tran t_pwr when v(xcore.PWR)='vdd/2' rise=1 {window}")
+    lines.append(f".meas tran t_ole when v(xcore.OLE)='vdd/2' rise=1 {window}")
+    lines.append(f".meas tran t_sample_end when v(xcore.SMP_N)='vdd/2' rise=1 {window}")
+    # a measured time cannot stand in at=, so each sample repeats its event
+    at_pwr = f"v(xcore.PWR)='vdd/2' rise=1 {window}"
+    at_ole = f"v(xcore.OLE)='vdd/2' rise=1 {window}"
+    at_sample_end = f"v(xcore.SMP_N)='vdd/2' rise=1 {window}"
+    kicks = []
+    splits = []
+    for bit in range(BITS):
+        column = f"xcore.xcolumn{bit}"
+        lines.append(f".meas tran split_pwr{bit} find par('v({column}.BL)-v({column}.BLB)') when {at_pwr}")
+        lines.append(f".meas tran split_ole{bit} find par('v({column}.BL)-v({column}.BLB)') when {at_ole}")
+        # regeneration ends when the latch nodes are 90% of the supply apart, after OLE or before
+        lines.append(f".meas tran split_done{bit} find par('v({column}.BL)-v({column}.BLB)') "
+                     f"when par('abs(v({column}.OUT)-v({column}.OUTB))')='0.9*vdd' rise=1 {window}")
+        lines.append(f".meas tran kick{bit} param='max(abs(split_ole{bit} - split_pwr{bit}), "
+                     f"abs(split_done{bit} - split_pwr{bit}))'")
+        lines.append(f".meas tran latch{bit} find par('v({column}.OUT)-v({column}.OUTB)') when {at_sample_end}")
+        kicks.append(f"kick{bit}")
+        splits.append(f"abs(latch{bit})")
+    lines.append(f".meas tran kick_mv param='1000 * {nested('max', kicks)}'")
+    lines.append(f".meas tran latch_split_mv param='1000 * {nested('min', splits)}'")
+    lines.append(f".meas tran far_wl_v find v(xcore.WL{address}) when {at_pwr}")
+    lines.append(".meas tran far_wl_mv param='1000 * far_wl_v'")
+    lines.append(f".meas tran far_rwl_v find v(xcore.RWL) when {at_pwr}")
+    lines.append(".meas tran far_rwl_mv param='1000 * far_rwl_v'")
+    checks, totals = reads_checked(timeline, [(2, word)], 2, "read")
+    lines += checks
+    lines.append(f".meas tran errors param='{' + '.join(totals)}'")
+    lines += control(timeline.stop, "0.1n")
+    return "\n".join(lines) + "\n"
+
+
+def energy_deck():
+    words = [0x5555, 0xAAAA]
+    cycles = [cycle(), cycle("write", 0, words[0]), cycle("write", 1, words[1])]
+    cycles += [cycle("read", index % 2) for index in (1, 0, 1, 0)] + [cycle()]
+    timeline = Timeline(cycles)
+    timeline.levels = enable_waves(timeline)
+    pins = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
+    lines = [
+        "lyssram read energy by block group",
+        KIT_CELLS,
+        *CORE_FILES,
+        "",
+        f"vbench VBENCH 0 {RAMP}",
+    ]
+    for group in GROUPS:
+        lines.append(f"v{group} VDD_{group.upper()} 0 {RAMP}")
+    lines += [""] + sources(timeline, pins, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    supplies = " ".join(f"VDD_{group.upper()}" for group in GROUPS)
+    lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} {supplies} 0 "
+              "lyssram_core_split", ""]
+
+    # the last two reads each flip every output; energy is averaged over them
+    start = timeline.edges[5] - 1e-9
+    stop = timeline.edges[7] - 1e-9
+    window = f"from={start * 1e9:.4f}n to={stop * 1e9:.4f}n"
+    for group in GROUPS:
+        lines.append(f".meas tran q_{group} integ i(v{group}) {window}")
+        lines.append(f".meas tran e_{group}_fj param='-q_{group} * vdd / 2 * 1e15'")
+    lines.append(f".meas tran e_read_fj param='{' + '.join(f'e_{group}_fj' for group in GROUPS)}'")
+    expected = [(3 + index, words[(1, 0, 1, 0)[index]]) for index in range(4)]
+    checks, totals = reads_checked(timeline, expected, 3, "read")
+    lines += checks
+    lines.append(f".meas tran errors param='{' + '.join(totals)}'")
+    lines += control(timeline.stop, "0.1n")
+    return "\n".join(lines) + "\n"
+
+
+GROUPS = ("buffers", "rows", "timing", "columns")
+
+
+def nested(function, names):
+    text = names[0]
+    for name in names[1:]:
+        text = f"{function}({text}, {name})"
+    return text
+
+
+def control(stop, max_step):
+    # batch mode runs the .tran line by itself, after the control block; a run there would repeat it
+    return ["", f".tran 10p {stop * 1e9:.3f}n 0 {max_step} uic", ".control", "set num_threads=1", ".endc", ".end"]
+
+
+DECKS = {"access": access_deck, "pattern": pattern_deck, "read_current": read_current_deck,
+         "standby": standby_deck, "kickback": kickback_deck, "energy": energy_deck}
+
+
+if __name__ == "__main__":
+    name, out_path = sys.argv[1], sys.argv[2]
+    title, body = DECKS[name]().split("\n", 1)
+    with open(out_path, "w") as handle:
+        handle.write(f"{title}\n* generated by scripts/benches.py (make benches); do not edit\n{body}")

@@ -1,0 +1,115 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "benches.py"
+spec = importlib.util.spec_from_file_location("benches", SCRIPT)
+benches = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(benches)
+
+
+def test_pattern_words_and_columns_are_distinct():
+    words = benches.pattern_words()
+    benches.check_pattern(words)
+    assert len(words) == 16
+
+
+def test_pattern_pairs_flip_every_bit():
+    words = benches.pattern_words()
+    for pair in range(8):
+        assert words[2 * pair] ^ words[2 * pair + 1] == 0xFFFF
+
+
+def test_two_row_memory_is_caught():
+    # a decoder that ignores A1 to A3 returns word (address & 1) for every address
+    words = benches.pattern_words()
+    aliased = [words[address & 1] for address in range(16)]
+    assert sum(a != b for a, b in zip(words, aliased)) >= 14
+
+
+def test_repeated_words_are_refused():
+    words = benches.pattern_words()
+    words[5] = words[3]
+    with pytest.raises(AssertionError):
+        benches.check_pattern(words)
+
+
+def test_repeated_columns_are_refused():
+    words = [0x0003 * (index % 2) for index in range(16)]
+    with pytest.raises(AssertionError):
+        benches.check_pattern(words)
+
+
+def test_inputs_change_a_quarter_period_before_the_edge():
+    timeline = benches.Timeline([benches.cycle(reset=True), benches.cycle("write", 5, 0x8001)])
+    edge = timeline.edges[1]
+    changes = dict((pin, times) for pin, times in timeline.levels.items())
+    assert (edge - 2.5e-9, 1) in changes["CS"]
+    assert (edge - 2.5e-9, 1) in changes["A0"] and (edge - 2.5e-9, 0) in changes["A1"]
+    assert (edge - 2.5e-9, 1) in changes["D15"]
+
+
+def test_clock_rises_at_each_edge():
+    timeline = benches.Timeline([benches.cycle(), benches.cycle()])
+    wave = timeline.clock().split()
+    assert wave[2:4] == ["5.0000n", "0"] and wave[4:6] == ["5.0500n", "{vdd}"]
+    assert wave[6:8] == ["10.0000n", "{vdd}"] and wave[8:10] == ["10.0500n", "0"]
+    assert "15.0000n" in wave
+
+
+def test_first_edge_follows_the_supply_ramp():
+    ramp_end = float(benches.RAMP.split()[2].rstrip("n"))
+    assert benches.START * 1e9 >= ramp_end + 3.0
+
+
+def test_no_access_before_the_third_edge_after_reset():
+    # the reset-release flag passes two flip-flops, and the clock gate samples it before its edge
+    for build in (benches.access_deck, benches.pattern_deck, benches.read_current_deck, benches.standby_deck):
+        captured = []
+        original = benches.Timeline
+
+        def spy(cycles):
+            captured.append(list(cycles))
+            return original(cycles)
+
+        benches.Timeline = spy
+        try:
+            build()
+        finally:
+            benches.Timeline = original
+        cycles = captured[0]
+        resets = [index for index, step in enumerate(cycles) if step["reset"]]
+        for reset in resets:
+            later = [index for index, step in enumerate(cycles)
+                     if index > reset and step["kind"] != "idle" and step["reset_at"] is None]
+            following = [index for index in later if not any(reset < other < index for other in resets)]
+            if following:
+                assert following[0] - reset >= 3, build.__name__
+
+
+def pwl_times(wave):
+    values = wave.split()
+    return [float(values[index].rstrip("n")) for index in range(0, len(values), 2)]
+
+
+@pytest.mark.parametrize("name", ["access", "pattern", "read_current", "standby", "kickback", "energy"])
+def test_every_source_moves_forward_in_time(name):
+    deck = benches.DECKS[name]()
+    for line in deck.splitlines():
+        if line.startswith("vsource_") and "pwl(" in line:
+            times = pwl_times(line[line.index("pwl(") + 4:line.rindex(")")])
+            assert all(later >= earlier for earlier, later in zip(times, times[1:])), line[:40]
+
+
+def test_a_backward_source_is_caught():
+    assert pwl_times("0 0 29.5n 0 27n 1") == [0.0, 29.5, 27.0]
+
+
+def test_energy_window_holds_two_reads():
+    deck = benches.energy_deck()
+    window = next(line for line in deck.splitlines() if line.startswith(".meas tran q_columns"))
+    start = float(window.split("from=")[1].split("n")[0])
+    stop = float(window.split("to=")[1].split("n")[0])
+    assert abs((stop - start) - 20.0) < 1e-6
+    assert "* vdd / 2 * 1e15" in deck

@@ -1,0 +1,171 @@
+lyssram
+=======
+
+lyssram is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2, built from sg13_lv
+devices only, for an always-on register file. It runs from 1.08 V to 1.32 V over -40 C to
+105 C. Each of the 16 columns has its own sense amplifier, a sample-isolated regenerative
+latch: the two latch nodes are equalized, PMOS pass gates sample the bitline split onto the
+latch's own capacitance, and only after the pass gates have closed and the word line is down
+is the latch powered. The bitlines never see the latch's rail-to-rail swing.
+
+Block diagram
+-------------
+
+```
+ CLK RST_N CS WE A[3:0] D[15:0]                          TRIM[1:0]
+   |                                                        |
+ +-v-------------------+  PCH_N WLEN   +-------------------v-+
+ | lyssram_ctrl        |  SENSE WREN   | lyssram_phase_gen   |<--> lyssram_delay_line
+ | kit cells, on VDDC  |-------------->|  interlocks, DONE   |
+ +---------------------+               +--+-------------+----+
+   | AQ[3:0]   | DQ[15:0]          WLE  |  ^ RWL        | PCHI_N WRI EQ SMP_N
+   v           |                        v  |            | PWR PWR_N OLE
+ +-------------+------+  WL0..WL15  +------------------v---------------+
+ | lyssram_decoder    |------------>| 16 x lyssram_column              |
+ | 4 to 16, drivers,  |             |  16 x lyssram_bitcell            |
+ | replica word line  |             |  lyssram_precharge               |--> Q[15:0]
+ +--------------------+             |  lyssram_write_driver            |
+                                    |  lyssram_sense_amp               |
+                                    |  lyssram_output_latch            |
+                                    +----------------------------------+
+```
+
+The controller is the only logic. It registers the address and the data and issues four
+enables from the kit's latch-based clock gates. Everything inside the core (lyssram_core, on
+VDD) is sequenced by the phase generator through interlocks that wait for the replica word
+line.
+
+Pins
+----
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock; an access starts on the rising edge and the core returns to precharge on the falling edge |
+| RST_N | in | reset, active low; holds every core enable off |
+| CS | in | chip select, sampled at the rising edge |
+| WE | in | write enable, sampled with CS |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| TRIM[1:0] | in | static sense-timing trim; 00 is the code chosen at typical |
+| Q[15:0] | out | read data, held until the next read |
+| VDD | supply | core, 1.08 V to 1.32 V |
+| VDDC | supply | controller |
+| VSS | supply | ground |
+
+RST_N asserts the reset-release flag at once and releases it through two flip-flops, and the
+clock gates sample the flag while the clock is low. The first access after reset may therefore
+start on the third rising edge after RST_N rises. A reset that falls during an access lets that
+access finish on its own row.
+
+Results
+-------
+
+Figures from the schematic (xschem netlists of the leaf cells, hand-written column, core and
+top level, estimated wire loads), each from a `signoff sim` run of the bench named at the corner
+named. No part is drawn yet, so no figure comes from an extracted layout, and every row of the
+specification that asks for one is held to the schematic until then.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| function_typical (bits read wrong) | 0 | 0 | pattern, tt |
+| read_access | at most 5 ns | 2.64 ns | access, tt, worst of -40 C and 105 C |
+| sa_offset (sigma, before trim) | at most 12 mV | 10.1 mV | offset, tt, 40 samples |
+| kickback | at most 15 mV | 0.012 mV | kickback, tt |
+| read_snm | at least 120 mV | 267 mV | snm, tt |
+| read_current | at most 10 uA | 10.7 uA, not met | read_current, tt |
+| standby | at most 200 nA | 36 nA | standby, tt |
+| standby_hot (stretch) | at most 1 uA | 3.7 uA, not met | standby, ff_hot |
+| model_agreement, misread | | not built | |
+| logic_bench, logic_reset, flow rows | | not built | |
+
+The project's own rows:
+
+| row | limit | figure | run |
+|---|---|---|---|
+| long_stop_common_mode | at least 90% of VDD | 94.5% | stop, ss_cold |
+| no_reopen | at most 100 mV | 18.5 mV | reopen, tt |
+| taps_rising | at least 10 ps | 48 ps | taps, tt |
+
+The pattern bench read every word back without error at all five corners (tt, ss_cold,
+ff_hot, sf_cold and fs_hot), which meets the function row on the schematic. The slowest read
+access found so far is 4.14 ns at ss_cold and -40 C (access bench). The rows run at every
+corner in CI, and `signoff run` prints each figure by corner.
+
+### Read energy
+
+The energy bench feeds each block group of the core from its own supply and averages two
+reads of a checkerboard at tt, 1.2 V and 27 C, with trim code 00. Each read flips all 16
+outputs.
+
+| block group | energy a read |
+|---|---|
+| columns: bitcells, precharge, write drivers, sense amplifiers, output latches and Q loads | 513 fJ |
+| timing: phase generator, delay line and the seven phase lines | 608 fJ |
+| rows: decoder, word line and replica word line | 109 fJ |
+| core input buffers | 47 fJ |
+| total | 1277 fJ |
+
+At 10 MHz this is 10.6 uA before leakage, against the 10 uA of the read_current row. By the
+C V^2 of their loads, the seven phase lines (EQ, SMP_N, PWR, PWR_N, OLE, PCHI_N and WLE, with
+their wire estimates) account for about 320 fJ of the timing group, and the phase logic for
+the rest. Restoring a 0.23 V split on 16 bitline pairs of about 28 fF accounts for about
+125 fJ of the columns by the same reckoning. A one-column deck at tt with ideal phase edges
+measured 9 fJ for the sense amplifier, 7 fJ for lifting the latch nodes to VDD through the
+precharge, and 7 to 17 fJ for the output latch with its Q load, depending on the edge. The
+first cut, whose word line stayed open 0.5 ns, drew 1453 fJ a read, 747 fJ of it in the
+columns (energy bench, tt).
+
+### Run times
+
+Measured on one core each, with other runs sharing the machine.
+
+| run | budget | measured |
+|---|---|---|
+| pattern, tt | 30 min | 28 min |
+| access, tt, one temperature | 5 min | 5.4 min |
+| read_current, tt | 8 min | 8.8 min |
+| standby, tt | 2 min | 2.9 min |
+| kickback, tt | 3 min | 1.1 min |
+| whole CI on 8 cores | 60 min, aim 30 min | not recorded yet |
+
+Getting started
+---------------
+
+The build needs ngspice 45, xschem, Yosys, Icarus Verilog, the IHP SG13G2 PDK under
+`PDK_ROOT` and the `signoff` command, which is the sign-off tool of the project. Only a run
+whose last line reads SIGNOFF PASS is signed off. `SIGNOFF OPEN` means that every failure is on
+the pending list below.
+
+The main job builds the macro and simulates a write and a read at typical:
+
+```
+make sim
+```
+
+The tests of the project's own scripts and measurements:
+
+```
+make test
+```
+
+`.ci/run` installs what is missing, builds everything, runs `signoff run` on each
+configuration in `signoff/`, prints `signoff/pending` and ends with `make test`.
+
+Layout of the repository
+------------------------
+
+| path | contents |
+|---|---|
+| `cells/` | leaf cells, xschem schematics |
+| `spice/` | column slice, core and top level, hand-written SPICE (the core is typed out by `scripts/core_spice.py`) |
+| `rtl/`, `synth/` | controller in SystemVerilog and its Yosys script |
+| `benches/` | ngspice benches; the macro-level ones are typed out by `scripts/benches.py` |
+| `measure/` | measurements written by the project, with tests in `tests/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
+
+Open items
+----------
+
+`signoff/pending` lists every row that is not met yet and every part that is not built yet,
+each with its reason. CI prints it on every run.

@@ -107,6 +107,15 @@ First write lost after reset
    The benches now leave two quiet cycles after reset, and a test of the bench generator
    checks it. The README states the same rule.
 
+Power-up stalls in the kit cells
+   With the supplies ramped from zero and no operating point, single runs stopped with
+   'timestep too small' at a bench buffer or the clock net: the access bench at ss_cold and
+   105 C, later at fs_hot and -40 C, and the pattern bench at ss_cold. Moving the first clock
+   edge from 2 ns to 5 ns after the start cured the first case only. Every simulation now
+   carries a 1 Tohm shunt from each node to ground (``rshunt=1e12``), which cured both of the
+   later cases in short reruns. The shunts draw a few picoamperes from each node held at VDD,
+   which adds a few nA to the standby figure.
+
 Measures at a measured time
    ngspice refused ``find ... at=t_pwr`` with a time taken by an earlier measure, and refused
    the two-node form ``v(a,b)`` on nets inside the core. The kickback bench now repeats the

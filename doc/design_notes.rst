@@ -111,10 +111,12 @@ Power-up stalls in the kit cells
    With the supplies ramped from zero and no operating point, single runs stopped with
    'timestep too small' at a bench buffer or the clock net: the access bench at ss_cold and
    105 C, later at fs_hot and -40 C, and the pattern bench at ss_cold. Moving the first clock
-   edge from 2 ns to 5 ns after the start cured the first case only. Every simulation now
-   carries a 1 Tohm shunt from each node to ground (``rshunt=1e12``), which cured both of the
-   later cases in short reruns. The shunts draw a few picoamperes from each node held at VDD,
-   which adds a few nA to the standby figure.
+   edge from 2 ns to 5 ns after the start cured the first case only. A 1 Tohm shunt from each
+   node to ground (``rshunt=1e12``) cured those two but the stall moved to three other runs,
+   each time in a bench buffer whose supply was still ramping with its input low. The bench
+   drivers now start on a steady supply while VDD and VDDC ramp, which passed all four failing
+   starts in short reruns, and the shunts stay. They draw a few picoamperes from each node
+   held at VDD, about 2.7 nA in all on the standby figure at tt.
 
 Measures at a measured time
    ngspice refused ``find ... at=t_pwr`` with a time taken by an earlier measure, and refused

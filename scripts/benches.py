@@ -126,13 +126,15 @@ CORE_FILES = [".include $ROOT/spice/lyssram_buffer.spice", ".include $ROOT/spice
 TOP_FILES = CORE_FILES + [".include $ROOT/spice/lyssram.spice", ".include $ROOT/build/ctrl/lyssram_ctrl.spice"]
 
 
-# supplies ramp up from zero and the run skips the operating point, which does not
-# converge for the whole core at ss_cold; every latch then comes up from power-up
+# the macro's supplies ramp up from zero and the run skips the operating point, which does
+# not converge for the whole core at ss_cold; every latch then comes up from power-up. The
+# bench drivers start on a steady supply, because kit buffers ramped with their inputs low
+# stalled now and then with a timestep too small
 RAMP = "pwl(0 0 1.5n {vdd})"
 
 
 def supplies():
-    return [f"vcore VDD 0 {RAMP}", f"vcontrol VDDC 0 {RAMP}", f"vbench VBENCH 0 {RAMP}"]
+    return [f"vcore VDD 0 {RAMP}", f"vcontrol VDDC 0 {RAMP}", "vbench VBENCH 0 {vdd}"]
 
 
 def top_instance():
@@ -366,7 +368,7 @@ def energy_deck():
         KIT_CELLS,
         *CORE_FILES,
         "",
-        f"vbench VBENCH 0 {RAMP}",
+        "vbench VBENCH 0 {vdd}",
     ]
     for group in GROUPS:
         lines.append(f"v{group} VDD_{group.upper()} 0 {RAMP}")

@@ -113,10 +113,12 @@ Power-up stalls in the kit cells
    105 C, later at fs_hot and -40 C, and the pattern bench at ss_cold. Moving the first clock
    edge from 2 ns to 5 ns after the start cured the first case only. A 1 Tohm shunt from each
    node to ground (``rshunt=1e12``) cured those two but the stall moved to three other runs,
-   each time in a bench buffer whose supply was still ramping with its input low. The bench
-   drivers now start on a steady supply while VDD and VDDC ramp, which passed all four failing
-   starts in short reruns, and the shunts stay. They draw a few picoamperes from each node
-   held at VDD, about 2.7 nA in all on the standby figure at tt.
+   each time in a bench buffer whose supply was still ramping with its input low. With the
+   bench drivers on a steady supply, two access runs still stalled on the clock net, whose
+   load is the controller on its ramping VDDC. The bench drivers and the controller now start
+   on steady supplies and only VDD ramps, which passed every failing start in short reruns,
+   and the shunts stay. They draw a few picoamperes from each node held at VDD, about 2.7 nA
+   in all on the standby figure at tt.
 
 Measures at a measured time
    ngspice refused ``find ... at=t_pwr`` with a time taken by an earlier measure, and refused

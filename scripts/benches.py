@@ -126,15 +126,15 @@ CORE_FILES = [".include $ROOT/spice/lyssram_buffer.spice", ".include $ROOT/spice
 TOP_FILES = CORE_FILES + [".include $ROOT/spice/lyssram.spice", ".include $ROOT/build/ctrl/lyssram_ctrl.spice"]
 
 
-# the macro's supplies ramp up from zero and the run skips the operating point, which does
-# not converge for the whole core at ss_cold; every latch then comes up from power-up. The
-# bench drivers start on a steady supply, because kit buffers ramped with their inputs low
-# stalled now and then with a timestep too small
+# the core supply ramps up from zero and the run skips the operating point, which does not
+# converge for the whole core at ss_cold; every latch then comes up from power-up. The bench
+# drivers and the controller start on a steady supply, because kit cells ramped with their
+# inputs low stalled now and then with a timestep too small
 RAMP = "pwl(0 0 1.5n {vdd})"
 
 
 def supplies():
-    return [f"vcore VDD 0 {RAMP}", f"vcontrol VDDC 0 {RAMP}", "vbench VBENCH 0 {vdd}"]
+    return [f"vcore VDD 0 {RAMP}", "vcontrol VDDC 0 {vdd}", "vbench VBENCH 0 {vdd}"]
 
 
 def top_instance():

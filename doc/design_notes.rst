@@ -109,16 +109,14 @@ First write lost after reset
 
 Power-up stalls in the kit cells
    With the supplies ramped from zero and no operating point, single runs stopped with
-   'timestep too small' at a bench buffer or the clock net: the access bench at ss_cold and
-   105 C, later at fs_hot and -40 C, and the pattern bench at ss_cold. Moving the first clock
-   edge from 2 ns to 5 ns after the start cured the first case only. A 1 Tohm shunt from each
-   node to ground (``rshunt=1e12``) cured those two but the stall moved to three other runs,
-   each time in a bench buffer whose supply was still ramping with its input low. With the
-   bench drivers on a steady supply, two access runs still stalled on the clock net, whose
-   load is the controller on its ramping VDDC. The bench drivers and the controller now start
-   on steady supplies and only VDD ramps, which passed every failing start in short reruns,
-   and the shunts stay. They draw a few picoamperes from each node held at VDD, about 2.7 nA
-   in all on the standby figure at tt.
+   'timestep too small' on a net between a kit cell and its load: the clock net, a bench
+   buffer or a core address input. The failing runs moved from corner to corner with every
+   change of the start (the first clock edge from 2 ns to 5 ns, a 1 Tohm shunt from each node
+   to ground, steady supplies for the bench drivers and then the controller). With every
+   supply steady from the start and the operating point skipped, the first 8 ns of every
+   macro bench at every corner that signoff runs (23 runs) passed. The benches now start that
+   way, and the shunts (``rshunt=1e12``) stay. They draw a few picoamperes from each node held
+   at VDD, about 2.7 nA in all on the standby figure at tt.
 
 Measures at a measured time
    ngspice refused ``find ... at=t_pwr`` with a time taken by an earlier measure, and refused

@@ -6,7 +6,7 @@ WORDS = 16
 BITS = 16
 TRIM_CODE = 0
 EDGE = 50e-12
-# the first edge waits for the core to settle after the supply ramp
+# the first edge leaves the core 5 ns to settle from power-up
 START = 5e-9
 
 # distinct words whose 16 bit columns also differ; each even word is followed
@@ -126,15 +126,12 @@ CORE_FILES = [".include $ROOT/spice/lyssram_buffer.spice", ".include $ROOT/spice
 TOP_FILES = CORE_FILES + [".include $ROOT/spice/lyssram.spice", ".include $ROOT/build/ctrl/lyssram_ctrl.spice"]
 
 
-# the core supply ramps up from zero and the run skips the operating point, which does not
-# converge for the whole core at ss_cold; every latch then comes up from power-up. The bench
-# drivers and the controller start on a steady supply, because kit cells ramped with their
-# inputs low stalled now and then with a timestep too small
-RAMP = "pwl(0 0 1.5n {vdd})"
-
-
+# every supply is steady from the start and the run skips the operating point, which does
+# not converge for the whole core at ss_cold, so each latch comes up from its power-up
+# state before the first edge. Supplies ramped from zero stalled now and then with a
+# timestep too small in kit cells whose inputs sat low
 def supplies():
-    return [f"vcore VDD 0 {RAMP}", "vcontrol VDDC 0 {vdd}", "vbench VBENCH 0 {vdd}"]
+    return ["vcore VDD 0 {vdd}", "vcontrol VDDC 0 {vdd}", "vbench VBENCH 0 {vdd}"]
 
 
 def top_instance():
@@ -371,7 +368,7 @@ def energy_deck():
         "vbench VBENCH 0 {vdd}",
     ]
     for group in GROUPS:
-        lines.append(f"v{group} VDD_{group.upper()} 0 {RAMP}")
+        lines.append(f"v{group} VDD_{group.upper()} 0 {{vdd}}")
     lines += [""] + sources(timeline, pins, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
     supplies = " ".join(f"VDD_{group.upper()}" for group in GROUPS)
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} {supplies} 0 "

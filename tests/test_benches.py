@@ -58,9 +58,15 @@ def test_clock_rises_at_each_edge():
     assert "15.0000n" in wave
 
 
-def test_first_edge_follows_the_supply_ramp():
-    ramp_end = float(benches.RAMP.split()[2].rstrip("n"))
-    assert benches.START * 1e9 >= ramp_end + 3.0
+@pytest.mark.parametrize("name", ["access", "pattern", "read_current", "standby", "kickback", "energy"])
+def test_power_up_settles_before_the_first_edge(name):
+    deck = benches.DECKS[name]()
+    assert next(line for line in deck.splitlines() if line.startswith(".tran")).endswith(" uic")
+    # the trim pins are static, so only the clocked inputs count
+    for line in deck.splitlines():
+        if line.startswith("vsource_") and "pwl(" in line and not line.startswith("vsource_trim"):
+            times = pwl_times(line[line.index("pwl(") + 4:line.rindex(")")])
+            assert all(time == 0 or time >= 5.0 for time in times[1:]), line[:40]
 
 
 def test_no_access_before_the_third_edge_after_reset():

@@ -60,40 +60,41 @@ access finish on its own row.
 Results
 -------
 
-Figures from the schematic (xschem netlists of the leaf cells, hand-written column, core and
-top level, estimated wire loads), each from a `signoff sim` run of the bench named at the corner
-named. No part is drawn yet, so no figure comes from an extracted layout, and every row of the
-specification that asks for one is held to the schematic until then.
+Figures from the schematic: xschem netlists of the leaf cells, the hand-written column and top
+level, the core typed out by its script, and estimated wire loads. No part is drawn yet, so no
+figure comes from an extracted layout, and each row that asks for one is held to the schematic
+until then. The locked rows come from the whole `signoff run` of `.ci/run` on a clean clone of
+this change, at the corner named (the worst one for rows held at every corner).
 
-| row | limit | figure | run |
+| row | limit | figure | corner |
 |---|---|---|---|
-| function_typical (bits read wrong) | 0 | 0 | pattern, tt |
-| read_access | at most 5 ns | 2.64 ns | access, tt, worst of -40 C and 105 C |
-| sa_offset (sigma, before trim) | at most 12 mV | 10.1 mV | offset, tt, 40 samples |
-| kickback | at most 15 mV | 0.012 mV | kickback, tt |
-| read_snm | at least 120 mV | 267 mV | snm, tt |
-| read_current | at most 10 uA | 10.7 uA, not met | read_current, tt |
-| standby | at most 200 nA | 36 nA | standby, tt |
-| standby_hot (stretch) | at most 1 uA | 3.7 uA, not met | standby, ff_hot |
+| function_typical (bits read wrong) | 0 | 0 | tt |
+| function (bits read wrong) | 0 | 0 | worst of five |
+| read_access | at most 5 ns | 4.14 ns | ss_cold, -40 C |
+| sa_offset (sigma, before trim) | at most 12 mV | 10.1 mV | tt, 40 samples |
+| kickback | at most 15 mV | 2.61 mV | ff_hot |
+| read_snm | at least 120 mV | 199 mV | fs_hot |
+| read_current | at most 10 uA | 10.69 uA, not met | tt |
+| standby | at most 200 nA | 38.9 nA | tt |
+| standby_hot (stretch) | at most 1 uA | 3.71 uA, not met | ff_hot |
 | model_agreement, misread | | not built | |
 | logic_bench, logic_reset, flow rows | | not built | |
 
-The project's own rows:
+The project's own rows, from the same run:
 
-| row | limit | figure | run |
+| row | limit | figure | corner |
 |---|---|---|---|
-| long_stop_common_mode | at least 90% of VDD | 94.5% | stop, ss_cold |
-| no_reopen | at most 100 mV | 18.5 mV | reopen, tt |
-| taps_rising | at least 10 ps | 48 ps | taps, tt |
+| long_stop_common_mode | at least 90% of VDD | 94.6% | ss_cold |
+| no_reopen | at most 100 mV | 38.4 mV | ff_hot |
+| taps_rising | at least 10 ps | 34.2 ps | ff_hot |
 
-The pattern bench read every word back without error at all five corners (tt, ss_cold,
-ff_hot, sf_cold and fs_hot), which meets the function row on the schematic. The slowest read
-access found so far is 4.14 ns at ss_cold and -40 C (access bench). The rows run at every
-corner in CI, and `signoff run` prints each figure by corner.
+Read access is 2.64 ns at tt and 1.85 ns at ff_hot. The kickback is 0.015 mV at tt and
+largest at ff_hot.
 
 ### Read energy
 
-The energy bench feeds each block group of the core from its own supply and averages two
+The energy bench (a `signoff sim` run, not part of CI) feeds each block group of the core from
+its own supply and averages two
 reads of a checkerboard at tt, 1.2 V and 27 C, with trim code 00. Each read flips all 16
 outputs.
 
@@ -117,16 +118,21 @@ columns (energy bench, tt).
 
 ### Run times
 
-Measured on one core each, with other runs sharing the machine.
+Each run takes one core. The figures come from the CI run of this change, with up to eight
+runs sharing the machine, so they sit above the times on an idle machine.
 
 | run | budget | measured |
 |---|---|---|
-| pattern, tt | 30 min | 28 min |
-| access, tt, one temperature | 5 min | 5.4 min |
-| read_current, tt | 8 min | 8.8 min |
-| standby, tt | 2 min | 2.9 min |
-| kickback, tt | 3 min | 1.1 min |
-| whole CI on 8 cores | 60 min, aim 30 min | not recorded yet |
+| pattern, one corner | 30 min | 26 to 32 min |
+| access, one corner and temperature | 5 min | 5.5 to 7.7 min |
+| read_current, tt | 8 min | 9.3 min |
+| standby, one corner | 2 min | 3.7 min |
+| kickback, one corner | 3 min | 1.1 to 1.4 min |
+| whole CI on 8 cores | 60 min, aim 30 min | 43 min |
+
+On the loaded machine the access, read_current and standby benches miss their budgets, and
+the pattern bench misses its 30 minutes at ss_cold and sf_cold. The pattern bench has its own
+limit of 45 minutes. The whole CI run meets the 60 minute limit but not the aim of 30 minutes.
 
 Getting started
 ---------------

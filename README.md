@@ -94,9 +94,8 @@ largest at ff_hot.
 ### Read energy
 
 The energy bench (a `signoff sim` run, not part of CI) feeds each block group of the core from
-its own supply and averages two
-reads of a checkerboard at tt, 1.2 V and 27 C, with trim code 00. Each read flips all 16
-outputs.
+its own supply and averages two reads of a checkerboard at tt, 1.2 V and 27 C, with trim code
+00. Each read flips all 16 outputs.
 
 | block group | energy a read |
 |---|---|

@@ -71,9 +71,9 @@ Sample end lost behind DONE
 
 Operating point of the core benches at ss_cold
    The kickback bench was still in gmin stepping after 22 minutes at ss_cold. The macro
-   benches now ramp the supplies from zero and skip the operating point. With a 1 ns ramp
-   the energy bench stopped at 1.3 ns with 'timestep too small' in a bench buffer, so the
-   ramp takes 1.5 ns.
+   benches now skip the operating point. They first ramped the supplies from zero, and with a
+   1 ns ramp the energy bench stopped at 1.3 ns with 'timestep too small' in a bench buffer.
+   How they start now is in the power-up note below.
 
 Operating point at ss_cold
    The operating point of the phase benches failed with 'timestep too small' in a bench

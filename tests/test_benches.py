@@ -63,9 +63,8 @@ def test_power_up_settles_before_the_first_edge(name):
     deck = benches.DECKS[name]()
     assert next(line for line in deck.splitlines() if line.startswith(".tran")).endswith(" uic")
     # the trim pins are static, so only the clocked inputs count
-    for line in deck.splitlines():
-        if line.startswith("vsource_") and "pwl(" in line and not line.startswith("vsource_trim"):
-            times = pwl_times(line[line.index("pwl(") + 4:line.rindex(")")])
+    for line, times in source_waves(deck):
+        if not line.startswith("vsource_trim"):
             assert all(time == 0 or time >= 5.0 for time in times[1:]), line[:40]
 
 
@@ -99,13 +98,16 @@ def pwl_times(wave):
     return [float(values[index].rstrip("n")) for index in range(0, len(values), 2)]
 
 
-@pytest.mark.parametrize("name", ["access", "pattern", "read_current", "standby", "kickback", "energy"])
-def test_every_source_moves_forward_in_time(name):
-    deck = benches.DECKS[name]()
+def source_waves(deck):
     for line in deck.splitlines():
         if line.startswith("vsource_") and "pwl(" in line:
-            times = pwl_times(line[line.index("pwl(") + 4:line.rindex(")")])
-            assert all(later >= earlier for earlier, later in zip(times, times[1:])), line[:40]
+            yield line, pwl_times(line[line.index("pwl(") + 4:line.rindex(")")])
+
+
+@pytest.mark.parametrize("name", ["access", "pattern", "read_current", "standby", "kickback", "energy"])
+def test_every_source_moves_forward_in_time(name):
+    for line, times in source_waves(benches.DECKS[name]()):
+        assert all(later >= earlier for earlier, later in zip(times, times[1:])), line[:40]
 
 
 def test_a_backward_source_is_caught():

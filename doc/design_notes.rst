@@ -118,6 +118,19 @@ Power-up stalls in the kit cells
    way, and the shunts (``rshunt=1e12``) stay. They draw a few picoamperes from each node held
    at VDD, about 2.7 nA in all on the standby figure at tt.
 
+Inputs moved back in time
+   In the read_current and standby benches every write was lost. Each input changed a
+   quarter of its own cycle ahead of the edge, so the first 100 ns cycle moved the inputs
+   25 ns back, before the last change of the 10 ns cycle in front of it, and the PWL sources
+   ran backwards. Inputs now change a quarter of the previous cycle ahead of the edge, and a
+   test checks that every source of every generated deck moves forward in time.
+
+Kickback window
+   The kickback first ran from PWR rising to OLE rising, 0.19 ns at tt, which can end before
+   the latch has finished. The window now also covers the moment the latch nodes are 90% of
+   the supply apart. The change is microvolts at most corners, and the bench declares the
+   figure as printed in mV so that signoff does not take it for a missing prefix.
+
 Measures at a measured time
    ngspice refused ``find ... at=t_pwr`` with a time taken by an earlier measure, and refused
    the two-node form ``v(a,b)`` on nets inside the core. The kickback bench now repeats the

@@ -105,15 +105,16 @@ its own supply and averages two reads of a checkerboard at tt, 1.2 V and 27 C, w
 | core input buffers | 47 fJ |
 | total | 1277 fJ |
 
-At 10 MHz this is 10.6 uA before leakage, against the 10 uA of the read_current row. By the
-C V^2 of their loads, the seven phase lines (EQ, SMP_N, PWR, PWR_N, OLE, PCHI_N and WLE, with
-their wire estimates) account for about 320 fJ of the timing group, and the phase logic for
-the rest. Restoring a 0.23 V split on 16 bitline pairs of about 28 fF accounts for about
-125 fJ of the columns by the same reckoning. A one-column deck at tt with ideal phase edges
-measured 9 fJ for the sense amplifier, 7 fJ for lifting the latch nodes to VDD through the
-precharge, and 7 to 17 fJ for the output latch with its Q load, depending on the edge. The
-first cut, whose word line stayed open 0.5 ns, drew 1453 fJ a read, 747 fJ of it in the
-columns (energy bench, tt).
+At 10 MHz this is 10.6 uA before leakage, against the 10 uA of the read_current row. All these
+figures are from the schematic. By the C V^2 of their loads, the seven phase lines (EQ, SMP_N,
+PWR, PWR_N, OLE, PCHI_N and WLE, with their wire estimates) account for about 320 fJ of the
+timing group, and the phase logic for the rest. Restoring a 0.23 V split on 16 bitline pairs of
+about 28 fF accounts for about 125 fJ of the columns by the same reckoning. A one-column deck
+at tt with ideal phase edges, run while the sense amplifier was designed and not kept in the
+project, measured 9 fJ for the sense amplifier, 7 fJ for lifting the latch nodes to VDD through
+the precharge, and 7 to 17 fJ for the output latch with its Q load, depending on the edge. The
+first cut, whose word line stayed open 0.5 ns, drew 1453 fJ a read, 747 fJ of it in the columns
+(energy bench, tt).
 
 ### Run times
 

@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlist ctrl core benches sim test clean
+.PHONY: all netlist ctrl core benches sim test crossings clean
 
 all: netlist ctrl core benches
 
@@ -65,6 +65,10 @@ sim: all
 
 test:
 	python3 -m pytest -q tests
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	python3 scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,569 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lyssram_column.tcl
+
+# device sizes (um), as in the schematics
+set bit_pull_down_w 0.5
+set bit_pull_up_w 0.15
+set bit_access_w 0.2
+set bit_l 0.13
+
+set pre_bl_w 0.4
+set pre_eq_w 0.3
+set pre_l 0.13
+
+set wd_inv_p_w 0.3
+set wd_inv_n_w 0.15
+set wd_pull_w 0.8
+set wd_hold_w 0.6
+set wd_cross_w 0.3
+set wd_l 0.13
+
+set sa_head_w 0.4
+set sa_head_l 0.13
+set sa_p_w 0.4
+set sa_p_l 0.13
+set sa_n_w 1.4
+set sa_n_l 0.3
+set sa_foot_w 0.8
+set sa_foot_l 0.13
+set sa_eq_w 0.2
+set sa_eq_l 0.13
+set sa_sample_w 1.0
+set sa_sample_l 0.13
+
+set ol_enable_w 0.3
+set ol_data_w 0.3
+set ol_l 0.13
+set ol_keep_p_w 0.15
+set ol_keep_p_l 0.3
+set ol_keep_n_w 0.15
+set ol_keep_n_l 0.13
+set ol_out_p_w 0.4
+set ol_out_n_w 0.2
+
+set words 16
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+# kit rules used for placement (um)
+set cont 0.16
+set cont_diff 0.07
+set cont_gate 0.14
+set jog_gate 0.07
+set diff_gap 0.25
+set endcap 0.18
+set tap_h 0.30
+set m1_w 0.16
+set m2_w 0.2
+
+drc off
+snap internal
+cellname rename (UNNAMED) lyssram_column
+
+# placement transform: local (x, y) goes to (ox + fx*x, oy + fy*y)
+set ox 0.0
+set oy 0.0
+set fx 1
+set fy 1
+
+proc place {x y {mirror_x 1} {mirror_y 1}} {
+    global ox oy fx fy
+    set ox $x
+    set oy $y
+    set fx $mirror_x
+    set fy $mirror_y
+}
+
+proc snap5 {v} {
+    return [format %.3f [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    global ox oy fx fy
+    set ax [expr {$ox + $fx * $x0}]
+    set bx [expr {$ox + $fx * $x1}]
+    set ay [expr {$oy + $fy * $y0}]
+    set by [expr {$oy + $fy * $y1}]
+    if {$ax > $bx} {lassign [list $bx $ax] ax bx}
+    if {$ay > $by} {lassign [list $by $ay] ay by}
+    box values [snap5 $ax] [snap5 $ay] [snap5 $bx] [snap5 $by]
+    paint $layer
+}
+
+# wires between centre points, with square ends
+proc hwire {layer x0 x1 y w} {
+    set half [expr {$w / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 w} {
+    set half [expr {$w / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+# metal 1 patch that brings a contact and via landing up to the minimum area
+proc m1_patch {x y {dir v}} {
+    if {$dir eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        rect m1 [expr {$x - 0.25}] [expr {$y - 0.11}] [expr {$x + 0.25}] [expr {$y + 0.11}]
+    }
+}
+
+# poly contact; the metal end cap runs along dir (h or v)
+proc polycont {x y {dir h}} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    if {$dir eq "h"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+    } else {
+        rect m1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+    }
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+}
+
+# via with its lower and upper metal; the end caps run along dir
+proc via {cut lower upper x y {dir v}} {
+    if {$dir eq "v"} {
+        rect $lower [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+        rect $upper [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    } else {
+        rect $lower [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+        rect $upper [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    }
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via1 {x y {dir v}} {via via1 m1 m2 $x $y $dir}
+proc via2 {x y {dir v}} {via via2 m2 m3 $x $y $dir}
+
+# a row of devices on one diffusion, bottom edge at y, starting at x
+# items: c (contact), g W L (gate), d (bare diffusion between two gates of one width)
+# returns the centre x of every item; gates get poly with end caps, contacts metal 1
+proc strip {type x y items} {
+    global cont cont_diff cont_gate jog_gate diff_gap endcap tap_h
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cut [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set count [llength $items]
+
+    # heights
+    set heights {}
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        switch [lindex $item 0] {
+            g {lappend heights [lindex $item 1]}
+            d {lappend heights [lindex [lindex $items [expr {$i - 1}]] 1]}
+            c {
+                set h $tap_h
+                foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                    if {$j >= 0 && $j < $count && [lindex [lindex $items $j] 0] eq "g"} {
+                        set h [expr {max($h, [lindex [lindex $items $j] 1])}]
+                    }
+                }
+                lappend heights $h
+            }
+        }
+    }
+
+    # x extents
+    set left {}
+    set right {}
+    set cursor [expr {$x + $cont_diff}]
+    set previous ""
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        set kind [lindex $item 0]
+        if {$previous ne ""} {
+            if {$kind eq "d" || $previous eq "d"} {
+                set gap 0.0
+            } else {
+                set gap $cont_gate
+            }
+            set cursor [expr {$cursor + $gap}]
+        }
+        switch $kind {
+            c {set width $cont}
+            g {set width [lindex $item 2]}
+            d {set width $diff_gap}
+        }
+        lappend left $cursor
+        lappend right [expr {$cursor + $width}]
+        set cursor [expr {$cursor + $width}]
+        set previous $kind
+    }
+
+    # diffusion
+    for {set i 0} {$i < $count} {incr i} {
+        set kind [lindex [lindex $items $i] 0]
+        set x0 [lindex $left $i]
+        set x1 [lindex $right $i]
+        set h [lindex $heights $i]
+        switch $kind {
+            c {
+                set a [expr {$i == 0 ? $x0 - $cont_diff : [lindex $right [expr {$i - 1}]] + $jog_gate}]
+                set b [expr {$i == $count - 1 ? $x1 + $cont_diff : [lindex $left [expr {$i + 1}]] - $jog_gate}]
+                rect $diff $a $y $b [expr {$y + $h}]
+            }
+            g {
+                rect $diff [expr {$x0 - $jog_gate}] $y [expr {$x1 + $jog_gate}] [expr {$y + $h}]
+            }
+            d {
+                rect $diff $x0 $y $x1 [expr {$y + $h}]
+            }
+        }
+    }
+
+    # gates and contacts
+    set centres {}
+    for {set i 0} {$i < $count} {incr i} {
+        set kind [lindex [lindex $items $i] 0]
+        set x0 [lindex $left $i]
+        set x1 [lindex $right $i]
+        set h [lindex $heights $i]
+        lappend centres [expr {($x0 + $x1) / 2.0}]
+        switch $kind {
+            g {
+                rect poly $x0 [expr {$y - $endcap}] $x1 [expr {$y + $h + $endcap}]
+            }
+            c {
+                rect m1 [expr {$x0 - 0.05}] [expr {$y + $cont_diff}] [expr {$x1 + 0.05}] [expr {$y + $h - $cont_diff}]
+                rect $cut $x0 [expr {$y + $cont_diff}] $x1 [expr {$y + $h - $cont_diff}]
+            }
+        }
+    }
+    return $centres
+}
+
+# length of a strip, for centring
+proc strip_length {items} {
+    global cont cont_diff cont_gate diff_gap
+    set length [expr {2 * $cont_diff}]
+    set previous ""
+    foreach item $items {
+        set kind [lindex $item 0]
+        if {$previous ne "" && $kind ne "d" && $previous ne "d"} {
+            set length [expr {$length + $cont_gate}]
+        }
+        switch $kind {
+            c {set length [expr {$length + $cont}]}
+            g {set length [expr {$length + [lindex $item 2]}]}
+            d {set length [expr {$length + $diff_gap}]}
+        }
+        set previous $kind
+    }
+    return $length
+}
+
+# substrate or well tie along x at height y (centre), with its metal 1 rail
+proc tie {type x0 x1 y} {
+    global tap_h
+    set diff [expr {$type eq "p" ? "psd" : "nsd"}]
+    set cut [expr {$type eq "p" ? "psc" : "nsc"}]
+    set half [expr {$tap_h / 2.0}]
+    rect $diff $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    rect m1 [expr {$x0 - 0.1}] [expr {$y - 0.105}] [expr {$x1 + 0.1}] [expr {$y + 0.105}]
+    rect $cut [expr {$x0 + 0.07}] [expr {$y - 0.08}] [expr {$x1 - 0.07}] [expr {$y + 0.08}]
+}
+
+proc port_label {name layer x y} {
+    global ox oy fx fy
+    set ax [snap5 [expr {$ox + $fx * $x}]]
+    set ay [snap5 [expr {$oy + $fy * $y}]]
+    box values $ax $ay $ax $ay
+    label $name c $layer
+    port make
+}
+
+# bitcell
+
+set bit_items [list c [list g $bit_access_w $bit_l] c [list g $bit_pull_down_w $bit_l] c \
+    [list g $bit_pull_down_w $bit_l] c [list g $bit_access_w $bit_l] c]
+set bit_strip [strip_length $bit_items]
+set cell_w [snap5 [expr {$bit_strip + 0.22}]]
+set bit_x [expr {($cell_w - $bit_strip) / 2.0}]
+
+# vertical stack: tie, word line, n row, cross-coupling tracks, p row, tie
+set bit_wl_y 0.37
+set bit_n_y [expr {$bit_wl_y + 0.26}]
+set bit_n_top [expr {$bit_n_y + max($bit_pull_down_w, $bit_access_w, $tap_h)}]
+set bit_q_y [expr {$bit_n_top + 0.22}]
+set bit_qb_y [expr {$bit_q_y + 0.48}]
+set bit_p_y [expr {$bit_qb_y + 0.22}]
+set bit_p_top [expr {$bit_p_y + max($bit_pull_up_w, $tap_h)}]
+set cell_h [snap5 [expr {max($bit_p_top + 0.21, $bit_p_y + $bit_pull_up_w + 0.33) + $tap_h / 2.0}]]
+
+proc bitcell {x y mirror word} {
+    global bit_items bit_x bit_n_y bit_p_y bit_wl_y bit_q_y bit_qb_y cell_w cell_h
+    global bit_pull_up_w bit_l cont_gate
+    place $x $y 1 $mirror
+
+    rect nwell 0 [expr {$bit_p_y - 0.31}] $cell_w $cell_h
+    tie p 0.15 [expr {$cell_w - 0.15}] 0
+    tie n 0.25 [expr {$cell_w - 0.25}] $cell_h
+
+    set n [strip n $bit_x $bit_n_y $bit_items]
+    lassign $n bl_x al_x q_x nl_x vss_x nr_x qb_x ar_x blb_x
+    set p_start [expr {$q_x - 0.15}]
+    set p [strip p $p_start $bit_p_y [list c [list g $bit_pull_up_w $bit_l] c [list g $bit_pull_up_w $bit_l] c]]
+    lassign $p pq_x pl_x vdd_x pr_x pqb_x
+    if {abs($pl_x - $nl_x) > 0.001 || abs($pr_x - $nr_x) > 0.001} {
+        error "bitcell gates do not line up"
+    }
+
+    # gates of each inverter run through both rows
+    set half [expr {$bit_l / 2.0}]
+    rect poly [expr {$nl_x - $half}] $bit_n_y [expr {$nl_x + $half}] $bit_p_y
+    rect poly [expr {$nr_x - $half}] $bit_n_y [expr {$nr_x + $half}] $bit_p_y
+
+    # word line
+    hwire m1 0 $cell_w $bit_wl_y 0.16
+    foreach ax [list $al_x $ar_x] {
+        rect poly [expr {$ax - $half}] $bit_wl_y [expr {$ax + $half}] $bit_n_y
+        polycont $ax $bit_wl_y h
+    }
+
+    # cross coupling
+    set q_edge [expr {$q_x + 0.08}]
+    set qb_edge [expr {$qb_x - 0.08}]
+    vwire m1 $q_x [expr {$bit_n_y + 0.15}] [expr {$bit_p_y + 0.15}] 0.16
+    vwire m1 $qb_x [expr {$bit_n_y + 0.15}] [expr {$bit_p_y + 0.15}] 0.16
+    set q_pc [expr {$qb_edge - 0.18 - 0.05 - 0.08}]
+    set qb_pc [expr {$q_edge + 0.18 + 0.05 + 0.08}]
+    polycont $q_pc $bit_q_y h
+    polycont $qb_pc $bit_qb_y h
+    hwire m1 $q_x $q_pc $bit_q_y 0.16
+    hwire m1 $qb_pc $qb_x $bit_qb_y 0.16
+
+    # bitlines, ground and supply
+    via1 $bl_x [expr {$bit_n_y + 0.15}]
+    rect m1 [expr {$bl_x - 0.13}] $bit_n_y [expr {$bl_x + 0.13}] [expr {$bit_n_y + 0.35}]
+    via1 $blb_x [expr {$bit_n_y + 0.15}]
+    rect m1 [expr {$blb_x - 0.13}] $bit_n_y [expr {$blb_x + 0.13}] [expr {$bit_n_y + 0.35}]
+    via1 $vss_x [expr {$bit_n_y + 0.25}]
+    via1 $vss_x 0 h
+    vwire m1 $vdd_x [expr {$bit_p_y + 0.15}] $cell_h 0.16
+
+    if {$word ne ""} {
+        port_label $word m1 [expr {$cell_w / 2.0}] $bit_wl_y
+    }
+    return [list $bl_x $vss_x $blb_x]
+}
+
+# array
+
+set array_y 0.0
+for {set k 0} {$k < $words} {incr k} {
+    if {$k % 2 == 0} {
+        set columns [bitcell 0 [expr {$array_y + $k * $cell_h}] 1 WL$k]
+    } else {
+        bitcell 0 [expr {$array_y + ($k + 1) * $cell_h}] -1 WL$k
+    }
+}
+lassign $columns bl_x vss_x blb_x
+set vdd_left_x [expr {($bl_x + $vss_x) / 2.0}]
+set vdd_right_x [expr {($vss_x + $blb_x) / 2.0}]
+set array_top [expr {$array_y + $words * $cell_h}]
+
+place 0 0
+vwire m2 $bl_x $array_y $array_top $m2_w
+vwire m2 $blb_x $array_y $array_top $m2_w
+vwire m2 $vss_x $array_y $array_top $m2_w
+vwire m2 $vdd_left_x $array_y $array_top $m2_w
+vwire m2 $vdd_right_x $array_y $array_top $m2_w
+for {set k 1} {$k < $words} {incr k 2} {
+    via1 $vdd_left_x [expr {$array_y + $k * $cell_h}] h
+    via1 $vdd_right_x [expr {$array_y + $k * $cell_h}] h
+}
+
+# periphery, drawn below the array with local y as depth under the array's lower edge
+place 0 0 1 -1
+set centre [expr {$cell_w / 2.0}]
+set half_l [expr {$pre_l / 2.0}]
+
+proc centred {items} {
+    global centre
+    return [expr {$centre - [strip_length $items] / 2.0}]
+}
+
+proc poly_line {x y0 y1 {w 0.13}} {
+    vwire poly $x $y0 $y1 $w
+}
+
+# precharge
+set pre_items [list c [list g $pre_bl_w $pre_l] c [list g $pre_eq_w $pre_l] c [list g $pre_bl_w $pre_l] c]
+set pre_y 0.70
+set nwell_top 0.39
+set p [strip p [centred $pre_items] $pre_y $pre_items]
+lassign $p pre_vdd_a pre_g1 pre_bl pre_g2 pre_blb pre_g3 pre_vdd_b
+set pre_bottom [expr {$pre_y + max($pre_bl_w, $pre_eq_w, $tap_h)}]
+set pre_bar [expr {$pre_bottom + 0.07}]
+rect poly [expr {$pre_g1 - $half_l}] $pre_bar [expr {$pre_g3 + $half_l}] [expr {$pre_bar + 0.13}]
+set pchi_y [expr {$pre_bottom + 0.22}]
+polycont $pre_g2 $pchi_y h
+hwire m1 [expr {$pre_g1 + 0.1}] [expr {$pre_g3 - 0.1}] $pchi_y 0.16
+port_label PCHI_N m1 [expr {($pre_g1 + $pre_g2) / 2.0}] $pchi_y
+set vdd_rail_1 [expr {$pchi_y + 0.08 + 0.14 + $tap_h / 2.0}]
+tie n 0.25 [expr {$cell_w - 0.25}] $vdd_rail_1
+vwire m1 $pre_vdd_a [expr {$pre_y + 0.15}] $vdd_rail_1 0.16
+vwire m1 $pre_vdd_b [expr {$pre_y + 0.15}] $vdd_rail_1 0.16
+
+# bitlines onto the precharge
+set jumper_y 0.40
+hwire m1 $bl_x $pre_bl $jumper_y 0.16
+hwire m1 $pre_blb $blb_x $jumper_y 0.16
+via1 $bl_x $jumper_y h
+via1 $blb_x $jumper_y h
+vwire m1 $pre_bl $jumper_y [expr {$pre_y + 0.2}] 0.16
+vwire m1 $pre_blb $jumper_y [expr {$pre_y + 0.2}] 0.16
+
+# supplies from the array down to the periphery spines
+vwire m2 $vdd_left_x 0 $vdd_rail_1 $m2_w
+vwire m2 $vdd_right_x 0 $vdd_rail_1 $m2_w
+via1 $vdd_left_x $vdd_rail_1 h
+via1 $vdd_right_x $vdd_rail_1 h
+via2 $vdd_left_x $vdd_rail_1 h
+via2 $vdd_right_x $vdd_rail_1 h
+via2 $vss_x 0 h
+
+# write driver, cross-coupled pull-ups
+set wd_cross_items [list c [list g $wd_cross_w $wd_l] c [list g $wd_cross_w $wd_l] c]
+set wp1_y [expr {$vdd_rail_1 + $tap_h / 2.0 + 0.33}]
+set p [strip p [centred $wd_cross_items] $wp1_y $wd_cross_items]
+lassign $p wp1_bl wp1_gblb wp1_pu wp1_gbl wp1_blb
+set wp1_bottom [expr {$wp1_y + max($wd_cross_w, $tap_h)}]
+set wp1_mid [expr {$wp1_y + max($wd_cross_w, $tap_h) / 2.0}]
+hwire m1 $wp1_blb $blb_x $wp1_mid 0.16
+via1 $blb_x $wp1_mid h
+
+set wd_bl_track [expr {$wp1_bottom + 0.22}]
+set wd_blb_track [expr {$wd_bl_track + 0.40}]
+poly_line $wp1_gbl $wp1_y $wd_bl_track
+poly_line $wp1_gblb $wp1_y $wd_blb_track
+vwire m1 $wp1_bl $wp1_mid $wd_bl_track 0.16
+polycont $wp1_gbl $wd_bl_track h
+polycont $wp1_gblb $wd_blb_track h
+hwire m1 $bl_x $wp1_gbl $wd_bl_track 0.16
+hwire m1 $wp1_gblb $blb_x $wd_blb_track 0.16
+via1 $bl_x $wd_bl_track h
+via1 $blb_x $wd_blb_track h
+
+# write driver, inverter and hold pull-ups
+set wp2_y [expr {$wd_blb_track + 0.22}]
+set wp2a_items [list c [list g $wd_inv_p_w $wd_l] c [list g $wd_hold_w $wd_l] c]
+set wp2b_items [list c [list g $wd_inv_p_w $wd_l] c]
+set p [strip p [expr {$wp1_pu + 0.15 - [strip_length $wp2a_items]}] $wp2_y $wp2a_items]
+lassign $p wp2_data_n wp2_gd wp2_vdd_a wp2_gwri_n wp2_pu
+set p [strip p [expr {$vdd_right_x - 0.15}] $wp2_y $wp2b_items]
+lassign $p wp2_vdd_b wp2_gwri wp2_wri_n
+set wp2_bottom [expr {$wp2_y + max($wd_hold_w, $wd_inv_p_w, $tap_h)}]
+
+set wp2_via [expr {$wp2_y + 0.22}]
+foreach {x} [list $wp2_vdd_a $wp2_vdd_b] {
+    m1_patch $x $wp2_via
+    via1 $x $wp2_via
+    vwire m2 $x $vdd_rail_1 $wp2_via $m2_w
+}
+m1_patch $wp1_pu $wp1_mid h
+via1 $wp1_pu $wp1_mid h
+m1_patch $wp2_pu $wp2_via
+via1 $wp2_pu $wp2_via
+vwire m2 $wp1_pu $wp1_mid $wp2_via $m2_w
+
+set nwell_bottom [expr {$wp2_bottom + 0.31}]
+# the pull-ups reach the slice edges, so the well overlaps the neighbour's, which has the same well
+set well_overhang 0.2
+rect nwell -$well_overhang $nwell_top [expr {$cell_w + $well_overhang}] $nwell_bottom
+
+# write driver, inverter pull-downs
+set wn2_y [expr {$wp2_bottom + 0.62}]
+set wn2a_items [list c [list g $wd_inv_n_w $wd_l] c]
+set wn2b_items [list c [list g $wd_inv_n_w $wd_l] c]
+set n [strip n [expr {$wp2_data_n - 0.15}] $wn2_y $wn2a_items]
+lassign $n wn2_data_n wn2_gd wn2_vss_a
+set n [strip n [expr {$wp2_vdd_b - 0.15}] $wn2_y $wn2b_items]
+lassign $n wn2_vss_b wn2_gwri wn2_wri_n
+set wn2_bottom [expr {$wn2_y + $tap_h}]
+poly_line $wp2_gd $wp2_y $wn2_y
+poly_line $wp2_gwri $wp2_y $wn2_y
+vwire m1 $wp2_data_n [expr {$wp2_y + 0.15}] [expr {$wn2_y + 0.15}] 0.16
+vwire m1 $wp2_wri_n [expr {$wp2_y + 0.15}] [expr {$wn2_y + 0.15}] 0.16
+
+set wri_n_y [expr {($wp2_bottom + $wn2_y) / 2.0}]
+poly_line $wp2_gwri_n $wp2_y $wri_n_y
+polycont $wp2_gwri_n $wri_n_y h
+hwire m1 $wp2_gwri_n $wp2_wri_n $wri_n_y 0.16
+
+# write driver, pull-down stacks
+set wd_data_n_track [expr {$wn2_bottom + 0.22}]
+set wd_d_track [expr {$wd_data_n_track + 0.40}]
+set wd_wri_track [expr {$wd_d_track + 0.48}]
+set wn1_y [expr {$wd_wri_track + 0.22}]
+set wn1_items [list c [list g $wd_pull_w $wd_l] d [list g $wd_pull_w $wd_l] c \
+    [list g $wd_pull_w $wd_l] d [list g $wd_pull_w $wd_l] c]
+set n [strip n [centred $wn1_items] $wn1_y $wn1_items]
+lassign $n wn1_bl wn1_gwri_a - wn1_gdata_n wn1_vss wn1_gd - wn1_gwri_b wn1_blb
+set wn1_bottom [expr {$wn1_y + $wd_pull_w}]
+set wn1_via [expr {$wn1_y + 0.15}]
+via1 $bl_x $wn1_via h
+via1 $blb_x $wn1_via h
+hwire m1 $bl_x $wn1_bl $wn1_via 0.16
+hwire m1 $wn1_blb $blb_x $wn1_via 0.16
+
+vwire m1 $wn2_data_n [expr {$wn2_y + 0.15}] $wd_data_n_track 0.16
+hwire m1 $wn2_data_n $wn1_gdata_n $wd_data_n_track 0.16
+poly_line $wn1_gdata_n $wd_data_n_track $wn1_y
+polycont $wn1_gdata_n $wd_data_n_track h
+
+poly_line $wn2_gd $wn2_bottom $wd_d_track
+polycont $wn2_gd $wd_d_track h
+poly_line $wn1_gd $wd_d_track $wn1_y
+polycont $wn1_gd $wd_d_track h
+hwire m1 $wn2_gd $wn1_gd $wd_d_track 0.16
+port_label D m1 [expr {($wn2_gd + $wn1_gd) / 2.0}] $wd_d_track
+
+set wri_a_pc [expr {$wn1_gwri_a - 0.02}]
+set wri_b_pc [expr {($wn1_gwri_b + $wn2_gwri) / 2.0}]
+poly_line $wn1_gwri_a $wd_wri_track $wn1_y
+poly_line $wn1_gwri_b $wd_wri_track $wn1_y
+poly_line $wn2_gwri $wn2_bottom $wd_wri_track
+polycont $wri_a_pc $wd_wri_track h
+polycont $wri_b_pc $wd_wri_track h
+hwire m1 $wri_a_pc $wri_b_pc $wd_wri_track 0.16
+port_label WRI m1 [expr {($wri_a_pc + $wri_b_pc) / 2.0}] $wd_wri_track
+
+# write driver ground
+set vss_rail_1 [expr {$wn1_bottom + 0.33 + $tap_h / 2.0}]
+tie p 0.15 [expr {$cell_w - 0.15}] $vss_rail_1
+vwire m1 $wn1_vss [expr {$wn1_y + 0.15}] $vss_rail_1 0.16
+set wn2_via [expr {$wn2_y + 0.15}]
+foreach x [list $wn2_vss_a $wn2_vss_b] {
+    m1_patch $x $wn2_via h
+    via1 $x $wn2_via h
+    vwire m2 $x $wn2_via $vss_rail_1 $m2_w
+    via1 $x $vss_rail_1 h
+}
+hwire m2 $wn2_vss_a $wn2_vss_b $vss_rail_1 $m2_w
+via1 $vss_x $vss_rail_1 h
+via2 $vss_x $vss_rail_1 h
+
+set periphery_bottom [expr {$vss_rail_1 + $tap_h / 2.0}]
+vwire m2 $bl_x 0 $periphery_bottom $m2_w
+vwire m2 $blb_x 0 $periphery_bottom $m2_w
+vwire m3 $vss_x 0 $periphery_bottom $m2_w
+vwire m3 $vdd_left_x $vdd_rail_1 $periphery_bottom $m2_w
+vwire m3 $vdd_right_x $vdd_rail_1 $periphery_bottom $m2_w
+
+place 0 0
+port_label VSS m2 $vss_x [expr {$array_y + $cell_h}]
+port_label VDD m2 $vdd_left_x [expr {$array_y + 0.5 * $cell_h}]
+
+# output
+
+select top cell
+puts "slice [snap5 $cell_w] x [snap5 [expr {$array_top + $periphery_bottom}]] um"
+drc on
+drc check
+drc catchup
+puts "magic drc count [drc list count total]"
+file mkdir $out_dir
+cd $out_dir
+save lyssram_column
+gds write lyssram_column.gds
+quit -noprompt

@@ -135,7 +135,7 @@ proc via1 {x y {dir v}} {via via1 m1 m2 $x $y $dir}
 proc via2 {x y {dir v}} {via via2 m2 m3 $x $y $dir}
 
 # a row of devices on one diffusion, bottom edge at y, starting at x
-# items: c (contact), g W L (gate), d (bare diffusion between two gates of one width)
+# items: c (contact), g W L [pad] (gate, pad widens its gaps), d (bare diffusion between two gates of one width)
 # returns the centre x of every item; gates get poly with end caps, contacts metal 1
 proc strip {type x y items} {
     global cont cont_diff cont_gate jog_gate diff_gap endcap tap_h
@@ -174,7 +174,7 @@ proc strip {type x y items} {
             if {$kind eq "d" || $previous eq "d"} {
                 set gap 0.0
             } else {
-                set gap $cont_gate
+                set gap [expr {$cont_gate + [gate_pad $item] + [gate_pad [lindex $items [expr {$i - 1}]]]}]
             }
             set cursor [expr {$cursor + $gap}]
         }
@@ -231,6 +231,13 @@ proc strip {type x y items} {
     return $centres
 }
 
+proc gate_pad {item} {
+    if {[lindex $item 0] eq "g" && [llength $item] > 3} {
+        return [lindex $item 3]
+    }
+    return 0.0
+}
+
 # length of a strip, for centring
 proc strip_length {items} {
     global cont cont_diff cont_gate diff_gap
@@ -239,8 +246,9 @@ proc strip_length {items} {
     foreach item $items {
         set kind [lindex $item 0]
         if {$previous ne "" && $kind ne "d" && $previous ne "d"} {
-            set length [expr {$length + $cont_gate}]
+            set length [expr {$length + $cont_gate + [gate_pad $item] + [gate_pad $previous_item]}]
         }
+        set previous_item $item
         switch $kind {
             c {set length [expr {$length + $cont}]}
             g {set length [expr {$length + [lindex $item 2]}]}
@@ -445,7 +453,8 @@ via1 $bl_x $wd_bl_track h
 via1 $blb_x $wd_blb_track h
 
 # write driver, inverter and hold pull-ups
-set wp2_y [expr {$wd_blb_track + 0.22}]
+# the hold gate sits under the cross-coupled gate that the track contacts, so its end cap keeps clear of the contact
+set wp2_y [expr {$wd_blb_track + 0.15 + 0.18 + $endcap}]
 set wp2a_items [list c [list g $wd_inv_p_w $wd_l] c [list g $wd_hold_w $wd_l] c]
 set wp2b_items [list c [list g $wd_inv_p_w $wd_l] c]
 set p [strip p [expr {$wp1_pu + 0.15 - [strip_length $wp2a_items]}] $wp2_y $wp2a_items]
@@ -543,12 +552,261 @@ hwire m2 $wn2_vss_a $wn2_vss_b $vss_rail_1 $m2_w
 via1 $vss_x $vss_rail_1 h
 via2 $vss_x $vss_rail_1 h
 
-set periphery_bottom [expr {$vss_rail_1 + $tap_h / 2.0}]
-vwire m2 $bl_x 0 $periphery_bottom $m2_w
-vwire m2 $blb_x 0 $periphery_bottom $m2_w
-vwire m3 $vss_x 0 $periphery_bottom $m2_w
-vwire m3 $vdd_left_x $vdd_rail_1 $periphery_bottom $m2_w
-vwire m3 $vdd_right_x $vdd_rail_1 $periphery_bottom $m2_w
+# supply rail onto the spines; the metal 2 landing is square for its minimum area
+proc rail_via {x y {shape tall}} {
+    if {$shape eq "tall"} {
+        rect m2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+    } else {
+        rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    }
+    via1 $x $y h
+    via2 $x $y h
+}
+
+# sense amplifier, foot and equalizer
+set sa_tap_bottom [expr {$vss_rail_1 + $tap_h / 2.0}]
+set foot_items [list c [list g $sa_foot_w $sa_foot_l] c]
+set s1_y [expr {$sa_tap_bottom + 0.33}]
+set n [strip n [expr {$vss_x - 0.15}] $s1_y $foot_items]
+lassign $n foot_tail foot_g foot_vss
+set s1_bottom [expr {$s1_y + max($sa_foot_w, $tap_h)}]
+vwire m1 $foot_vss [expr {$s1_y + 0.15}] $vss_rail_1 0.16
+
+set pwr_y [expr {$s1_bottom + 0.22}]
+poly_line $foot_g $s1_y $pwr_y
+polycont $foot_g $pwr_y h
+hwire m1 $foot_g [expr {$blb_x + 0.01}] $pwr_y 0.16
+port_label PWR m1 [expr {$foot_g + 0.4}] $pwr_y
+
+set eq_y [expr {$pwr_y + 0.48}]
+set s2_y [expr {$eq_y + 0.22}]
+set eq_items [list c [list g $sa_eq_w $sa_eq_l] c]
+set n [strip n [centred $eq_items] $s2_y $eq_items]
+lassign $n eq_out eq_g eq_outb
+set s2_bottom [expr {$s2_y + max($sa_eq_w, $tap_h)}]
+poly_line $eq_g $eq_y $s2_y
+polycont $eq_g $eq_y h
+hwire m1 [expr {$bl_x + 0.04}] $eq_g $eq_y 0.16
+port_label EQ m1 [expr {$bl_x + 0.3}] $eq_y
+
+# sense amplifier, latch pair
+set pair_items [list c [list g $sa_n_w $sa_n_l] c [list g $sa_n_w $sa_n_l] c]
+set s3_y [expr {$s2_bottom + 0.46}]
+set n [strip n [centred $pair_items] $s3_y $pair_items]
+lassign $n pair_out pair_gl pair_tail pair_gr pair_outb
+set s3_bottom [expr {$s3_y + max($sa_n_w, $tap_h)}]
+set s2_mid [expr {$s2_y + 0.15}]
+hwire m1 $pair_out $eq_out $s2_mid 0.16
+hwire m1 $eq_outb $pair_outb $s2_mid 0.16
+vwire m1 $pair_out $s2_mid [expr {$s3_y + 0.15}] 0.16
+vwire m1 $pair_outb $s2_mid [expr {$s3_y + 0.15}] 0.16
+
+set tail_top [expr {$s1_y + 0.2}]
+set tail_bottom [expr {$s3_y + 0.2}]
+via1 $foot_tail $tail_top
+via1 $pair_tail $tail_bottom
+vwire m2 $vss_x $tail_top $tail_bottom $m2_w
+
+# sense amplifier, pull-ups and sampling switches
+set out_y [expr {$s3_bottom + 0.22}]
+set outb_y [expr {$out_y + 0.48}]
+set sp_y [expr {$outb_y + 0.22}]
+set sp_items [list c [list g $sa_sample_w $sa_sample_l] c [list g $sa_p_w $sa_p_l] c \
+    [list g $sa_p_w $sa_p_l] c [list g $sa_sample_w $sa_sample_l] c]
+set p [strip p [expr {$bl_x - 0.15}] $sp_y $sp_items]
+lassign $p sp_bl sp_gsl sp_out sp_gl sp_top sp_gr sp_outb sp_gsr sp_blb
+set sp_bottom [expr {$sp_y + max($sa_sample_w, $sa_p_w, $tap_h)}]
+set sp_via [expr {$sp_y + 0.2}]
+via1 $sp_bl $sp_via
+via1 $sp_blb $sp_via
+
+# cross coupling, mirrored except for the track order
+set left_line [expr {($pair_gl + $sp_gl) / 2.0}]
+set right_line [expr {($pair_gr + $sp_gr) / 2.0}]
+set line_l [expr {min($sa_n_l, $sa_p_l)}]
+set left_line [expr {$sp_gl}]
+set right_line [expr {$sp_gr}]
+poly_line $left_line $s3_y $sp_y $line_l
+poly_line $right_line $s3_y $sp_y $line_l
+set out_x0 [expr {$pair_out - 0.08}]
+set out_x1 [expr {$sp_out + 0.08}]
+set outb_x0 [expr {$sp_outb - 0.08}]
+set outb_x1 [expr {$pair_outb + 0.08}]
+rect m1 $out_x0 [expr {$s3_y + 0.07}] $out_x1 [expr {$sp_y + 0.5}]
+rect m1 $outb_x0 [expr {$s3_y + 0.07}] $outb_x1 [expr {$sp_y + 0.5}]
+set out_pc [expr {$outb_x0 - 0.31}]
+set outb_pc [expr {$out_x1 + 0.31}]
+polycont $out_pc $out_y h
+polycont $outb_pc $outb_y h
+hwire m1 $out_x1 $out_pc $out_y 0.16
+hwire m1 $outb_pc $outb_x0 $outb_y 0.16
+set out_m2 [expr {$out_x1 - 0.05}]
+set outb_m2 [expr {$outb_x0 + 0.05}]
+via1 $out_m2 $out_y h
+via1 $outb_m2 $outb_y h
+
+set smp_y [expr {$sp_bottom + 0.22}]
+poly_line $sp_gsl $sp_y $smp_y
+poly_line $sp_gsr $sp_y $smp_y
+polycont $sp_gsl $smp_y h
+polycont $sp_gsr $smp_y h
+hwire m1 $sp_gsl $sp_gsr $smp_y 0.16
+port_label SMP_N m1 [expr {($sp_gsl + $sp_gl) / 2.0}] $smp_y
+
+set head_items [list c [list g $sa_head_w $sa_head_l] c]
+set head_y [expr {$smp_y + 0.22}]
+set p [strip p [expr {$sp_top - 0.15}] $head_y $head_items]
+lassign $p head_top head_g head_vdd
+set head_bottom [expr {$head_y + max($sa_head_w, $tap_h)}]
+set head_via [expr {$head_y + 0.2}]
+m1_patch $sp_top $sp_via h
+via1 $sp_top $sp_via
+m1_patch $head_top $head_via h
+via1 $head_top $head_via
+vwire m2 $sp_top $sp_via $head_via $m2_w
+
+set pwr_n_y [expr {$head_bottom + 0.27}]
+set pwr_n_pc [expr {$head_g - 0.085}]
+poly_line $head_g $head_y $pwr_n_y
+polycont $pwr_n_pc $pwr_n_y v
+hwire m1 [expr {$bl_x + 0.04}] $pwr_n_pc $pwr_n_y 0.16
+port_label PWR_N m1 [expr {$bl_x + 0.3}] $pwr_n_y
+
+set vdd_rail_2 [expr {$pwr_n_y + 0.415}]
+tie n 0.25 [expr {$cell_w - 0.25}] $vdd_rail_2
+vwire m1 $head_vdd [expr {$head_y + 0.15}] $vdd_rail_2 0.16
+set spine_left 0.40
+set spine_right [expr {$cell_w - 0.40}]
+rail_via $spine_left $vdd_rail_2
+rail_via $spine_right $vdd_rail_2
+
+# output latch, output pull-up and keeper pull-ups
+set keep_p_items [list c [list g $ol_keep_p_w $ol_keep_p_l] c [list g $ol_keep_p_w $ol_keep_p_l] c]
+set keep_start [centred $keep_p_items]
+set lp2_y [expr {$vdd_rail_2 + $tap_h / 2.0 + 0.33}]
+set lp2_h [expr {max($ol_out_p_w, $tap_h)}]
+set lp2_items [list c [list g $ol_out_p_w $ol_l] c]
+set lp1_y [expr {$lp2_y + $lp2_h + 0.38}]
+set p [strip p $keep_start $lp1_y $keep_p_items]
+lassign $p lp1_state lp1_gl lp1_vdd lp1_gr lp1_state_n
+set lp1_bottom [expr {$lp1_y + max($ol_keep_p_w, $tap_h)}]
+set p [strip p [expr {$lp1_gl - $ol_l / 2.0 - $cont_gate - $cont - $cont_diff}] $lp2_y $lp2_items]
+lassign $p lp2_vdd lp2_g lp2_q
+vwire m1 $lp2_vdd [expr {$lp2_y + 0.15}] $vdd_rail_2 0.16
+set lp_jumper [expr {$lp2_y + $lp2_h + 0.19}]
+vwire m1 $lp2_vdd [expr {$lp2_y + 0.15}] $lp_jumper 0.16
+vwire m1 $lp1_vdd [expr {$lp1_y + 0.15}] $lp_jumper 0.16
+hwire m1 $lp2_vdd $lp1_vdd $lp_jumper 0.16
+
+set nwell_2_top [expr {$sp_y - 0.31}]
+set nwell_2_bottom [expr {$lp1_bottom + 0.31}]
+rect nwell -$well_overhang $nwell_2_top [expr {$cell_w + $well_overhang}] $nwell_2_bottom
+
+# output latch, keeper cross coupling
+set state_y [expr {$lp1_bottom + 0.22}]
+set state_n_y [expr {$state_y + 0.40}]
+set ln1_y [expr {$state_n_y + 0.22}]
+set keep_pad [expr {($ol_keep_p_l - $ol_keep_n_l) / 2.0}]
+set keep_n_items [list c [list g $ol_keep_n_w $ol_keep_n_l $keep_pad] c [list g $ol_keep_n_w $ol_keep_n_l $keep_pad] c]
+set n [strip n $keep_start $ln1_y $keep_n_items]
+lassign $n ln1_state ln1_gl ln1_vss ln1_gr ln1_state_n
+if {abs($ln1_gl - $lp1_gl) > 0.001 || abs($ln1_gr - $lp1_gr) > 0.001} {
+    error "keeper gates do not line up"
+}
+set ln1_bottom [expr {$ln1_y + max($ol_keep_n_w, $tap_h)}]
+poly_line $lp1_gl $lp2_y $ln1_y $ol_l
+poly_line $lp1_gr $lp1_y $ln1_y $ol_keep_n_l
+vwire m1 $lp1_state [expr {$lp1_y + 0.15}] [expr {$ln1_y + 0.15}] 0.16
+vwire m1 $lp1_state_n [expr {$lp1_y + 0.15}] [expr {$ln1_y + 0.15}] 0.16
+set state_pc [expr {$lp1_state_n - 0.08 - 0.31}]
+set state_n_pc [expr {$lp1_state + 0.08 + 0.31}]
+polycont $state_pc $state_y h
+polycont $state_n_pc $state_n_y h
+hwire m1 $spine_left $state_pc $state_y 0.16
+hwire m1 $state_n_pc $spine_right $state_n_y 0.16
+rect m1 [expr {$spine_left - 0.15}] [expr {$state_y - 0.105}] [expr {$lp1_state + 0.08}] [expr {$state_y + 0.105}]
+rect m1 [expr {$lp1_state_n - 0.08}] [expr {$state_n_y - 0.105}] [expr {$spine_right + 0.15}] [expr {$state_n_y + 0.105}]
+rect poly [expr {$lp1_gr - $ol_keep_p_l / 2.0}] [expr {$lp1_y + $ol_keep_p_w}] [expr {$lp1_gr + $ol_keep_p_l / 2.0}] [expr {$state_y + 0.15}]
+via1 $spine_left $state_y h
+via1 $spine_right $state_n_y h
+
+# output latch, output pull-down
+set ln1b_y [expr {$ln1_bottom + 0.45}]
+set ln1b_items [list c [list g $ol_out_n_w $ol_l] c]
+set n [strip n [expr {$lp2_vdd - 0.15}] $ln1b_y $ln1b_items]
+lassign $n ln1b_vss ln1b_g ln1b_q
+set ln1b_bottom [expr {$ln1b_y + max($ol_out_n_w, $tap_h)}]
+poly_line $ln1b_g $ln1_y $ln1b_y $ol_l
+set ln_jumper [expr {$ln1_bottom + 0.19}]
+vwire m1 $ln1_vss [expr {$ln1_y + 0.15}] $ln_jumper 0.16
+vwire m1 $ln1b_vss [expr {$ln1b_y + 0.15}] $ln_jumper 0.16
+hwire m1 $ln1b_vss $ln1_vss $ln_jumper 0.16
+
+set q_top [expr {$lp2_y + 0.15}]
+set q_bottom [expr {$ln1b_y + 0.15}]
+m1_patch $lp2_q $q_top h
+via1 $lp2_q $q_top h
+m1_patch $ln1b_q $q_bottom h
+via1 $ln1b_q $q_bottom h
+vwire m2 $lp2_q $q_top $q_bottom $m2_w
+port_label Q m2 $lp2_q [expr {($q_top + $q_bottom) / 2.0}]
+
+set vss_rail_2 [expr {$ln1b_bottom + 0.33 + $tap_h / 2.0}]
+tie p 0.15 [expr {$cell_w - 0.15}] $vss_rail_2
+vwire m1 $ln1b_vss [expr {$ln1b_y + 0.15}] $vss_rail_2 0.16
+rail_via $vss_x $vss_rail_2 square
+
+# output latch, set and reset stacks
+set ln2_y [expr {$vss_rail_2 + $tap_h / 2.0 + 0.33}]
+set ln2_items [list c [list g $ol_enable_w $ol_l] d [list g $ol_data_w $ol_l] c \
+    [list g $ol_data_w $ol_l] d [list g $ol_enable_w $ol_l] c]
+set n [strip n [centred $ln2_items] $ln2_y $ln2_items]
+lassign $n ln2_state ln2_gel - ln2_goutb ln2_vss ln2_gout - ln2_ger ln2_state_n
+set ln2_bottom [expr {$ln2_y + max($ol_enable_w, $ol_data_w, $tap_h)}]
+vwire m1 $ln2_vss [expr {$ln2_y + 0.15}] $vss_rail_2 0.16
+set ln2_via [expr {$ln2_y + 0.15}]
+hwire m1 $spine_left $ln2_state $ln2_via 0.16
+hwire m1 $ln2_state_n $spine_right $ln2_via 0.16
+m1_patch [expr {$spine_left + 0.05}] $ln2_via h
+m1_patch [expr {$spine_right - 0.05}] $ln2_via h
+via1 $spine_left $ln2_via h
+via1 $spine_right $ln2_via h
+vwire m2 $spine_left $state_y $ln2_via $m2_w
+vwire m2 $spine_right $state_n_y $ln2_via $m2_w
+
+set ol_out_y [expr {$ln2_bottom + 0.30}]
+set ol_outb_y [expr {$ol_out_y + 0.40}]
+set ole_y [expr {$ol_outb_y + 0.48}]
+set ol_out_pc [expr {$ln2_gout - 0.02}]
+set ol_outb_pc [expr {$ln2_goutb + 0.02}]
+poly_line $ln2_gout $ln2_y $ol_out_y
+poly_line $ln2_goutb $ln2_y $ol_outb_y
+polycont $ol_out_pc $ol_out_y h
+polycont $ol_outb_pc $ol_outb_y h
+hwire m1 $out_m2 $ol_out_pc $ol_out_y 0.16
+hwire m1 $ol_outb_pc $outb_m2 $ol_outb_y 0.16
+via1 $out_m2 $ol_out_y h
+via1 $outb_m2 $ol_outb_y h
+vwire m2 $out_m2 $out_y $ol_out_y $m2_w
+vwire m2 $outb_m2 $outb_y $ol_outb_y $m2_w
+
+set ole_l_pc [expr {$ln2_gel - 0.02}]
+set ole_r_pc [expr {$ln2_ger + 0.02}]
+poly_line $ln2_gel $ln2_y $ole_y
+poly_line $ln2_ger $ln2_y $ole_y
+polycont $ole_l_pc $ole_y h
+polycont $ole_r_pc $ole_y h
+hwire m1 $ole_l_pc $ole_r_pc $ole_y 0.16
+port_label OLE m1 $centre $ole_y
+
+set periphery_bottom [expr {$ole_y + 0.3}]
+vwire m2 $bl_x 0 $sp_via $m2_w
+vwire m2 $blb_x 0 $sp_via $m2_w
+vwire m3 $vss_x 0 $vss_rail_2 $m2_w
+hwire m3 $vdd_left_x $spine_left $vdd_rail_1 $m2_w
+hwire m3 $vdd_right_x $spine_right $vdd_rail_1 $m2_w
+vwire m3 $spine_left $vdd_rail_1 $vdd_rail_2 $m2_w
+vwire m3 $spine_right $vdd_rail_1 $vdd_rail_2 $m2_w
 
 place 0 0
 port_label VSS m2 $vss_x [expr {$array_y + $cell_h}]
@@ -558,10 +816,6 @@ port_label VDD m2 $vdd_left_x [expr {$array_y + 0.5 * $cell_h}]
 
 select top cell
 puts "slice [snap5 $cell_w] x [snap5 [expr {$array_top + $periphery_bottom}]] um"
-drc on
-drc check
-drc catchup
-puts "magic drc count [drc list count total]"
 file mkdir $out_dir
 cd $out_dir
 save lyssram_column

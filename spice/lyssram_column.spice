@@ -23,11 +23,4 @@ xprecharge BL BLB PCHI_N VDD lyssram_precharge
 xwrite BL BLB D WRI VDD VSS lyssram_write_driver
 xsense BL BLB EQ SMP_N PWR PWR_N OUT OUTB VDD VSS lyssram_sense_amp
 xlatch OUT OUTB OLE Q VDD VSS lyssram_output_latch
-
-* wire estimates: 16 cell pitches of bitline on metal 2, about 40 um
-cbl BL VSS 8f
-cblb BLB VSS 8f
-* latch nodes, short and equal
-cout OUT VSS 0.5f
-coutb OUTB VSS 0.5f
 .ends lyssram_column

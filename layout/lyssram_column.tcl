@@ -575,7 +575,7 @@ vwire m1 $foot_vss [expr {$s1_y + 0.15}] $vss_rail_1 0.16
 set pwr_y [expr {$s1_bottom + 0.22}]
 poly_line $foot_g $s1_y $pwr_y
 polycont $foot_g $pwr_y h
-hwire m1 $foot_g [expr {$blb_x + 0.01}] $pwr_y 0.16
+hwire m1 [expr {$bl_x + 0.04}] [expr {$blb_x - 0.04}] $pwr_y 0.16
 port_label PWR m1 [expr {$foot_g + 0.4}] $pwr_y
 
 set eq_y [expr {$pwr_y + 0.48}]
@@ -586,7 +586,7 @@ lassign $n eq_out eq_g eq_outb
 set s2_bottom [expr {$s2_y + max($sa_eq_w, $tap_h)}]
 poly_line $eq_g $eq_y $s2_y
 polycont $eq_g $eq_y h
-hwire m1 [expr {$bl_x + 0.04}] $eq_g $eq_y 0.16
+hwire m1 [expr {$bl_x + 0.04}] [expr {$blb_x - 0.04}] $eq_y 0.16
 port_label EQ m1 [expr {$bl_x + 0.3}] $eq_y
 
 # sense amplifier, latch pair
@@ -744,12 +744,13 @@ hwire m1 $ln1b_vss $ln1_vss $ln_jumper 0.16
 
 set q_top [expr {$lp2_y + 0.15}]
 set q_bottom [expr {$ln1b_y + 0.15}]
+# q runs down the centre line, so that out and outb see it alike
 m1_patch $lp2_q $q_top h
-via1 $lp2_q $q_top h
+via1 $centre $q_top h
 m1_patch $ln1b_q $q_bottom h
-via1 $ln1b_q $q_bottom h
-vwire m2 $lp2_q $q_top $q_bottom $m2_w
-port_label Q m2 $lp2_q [expr {($q_top + $q_bottom) / 2.0}]
+via1 $centre $q_bottom h
+vwire m2 $centre $q_top $q_bottom $m2_w
+port_label Q m2 $centre [expr {($q_top + $q_bottom) / 2.0}]
 
 set vss_rail_2 [expr {$ln1b_bottom + 0.33 + $tap_h / 2.0}]
 tie p 0.15 [expr {$cell_w - 0.15}] $vss_rail_2

@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lyssram_column.tcl
-
 # device sizes (um), as in the schematics
 set bit_pull_down_w 0.5
 set bit_pull_up_w 0.15
@@ -403,6 +401,9 @@ lassign $p pre_vdd_a pre_g1 pre_bl pre_g2 pre_blb pre_g3 pre_vdd_b
 set pre_bottom [expr {$pre_y + max($pre_bl_w, $pre_eq_w, $tap_h)}]
 set pre_bar [expr {$pre_bottom + 0.07}]
 rect poly [expr {$pre_g1 - $half_l}] $pre_bar [expr {$pre_g3 + $half_l}] [expr {$pre_bar + 0.13}]
+foreach x [list $pre_g1 $pre_g2 $pre_g3] {
+    poly_line $x $pre_y $pre_bar
+}
 set pchi_y [expr {$pre_bottom + 0.22}]
 polycont $pre_g2 $pchi_y h
 hwire m1 [expr {$pre_g1 + 0.1}] [expr {$pre_g3 - 0.1}] $pchi_y 0.16
@@ -601,10 +602,10 @@ hwire m1 $eq_outb $pair_outb $s2_mid 0.16
 vwire m1 $pair_out $s2_mid [expr {$s3_y + 0.15}] 0.16
 vwire m1 $pair_outb $s2_mid [expr {$s3_y + 0.15}] 0.16
 
-set tail_top [expr {$s1_y + 0.2}]
-set tail_bottom [expr {$s3_y + 0.2}]
-via1 $foot_tail $tail_top
-via1 $pair_tail $tail_bottom
+set tail_top [expr {$s1_y + 0.15}]
+set tail_bottom [expr {$s3_y + 0.15}]
+via1 $foot_tail $tail_top h
+via1 $pair_tail $tail_bottom h
 vwire m2 $vss_x $tail_top $tail_bottom $m2_w
 
 # sense amplifier, pull-ups and sampling switches
@@ -616,9 +617,11 @@ set sp_items [list c [list g $sa_sample_w $sa_sample_l] c [list g $sa_p_w $sa_p_
 set p [strip p [expr {$bl_x - 0.15}] $sp_y $sp_items]
 lassign $p sp_bl sp_gsl sp_out sp_gl sp_top sp_gr sp_outb sp_gsr sp_blb
 set sp_bottom [expr {$sp_y + max($sa_sample_w, $sa_p_w, $tap_h)}]
-set sp_via [expr {$sp_y + 0.2}]
-via1 $sp_bl $sp_via
-via1 $sp_blb $sp_via
+set sp_via [expr {$sp_y + 0.15}]
+via1 $sp_bl $sp_via h
+via1 $sp_blb $sp_via h
+rect m1 [expr {$sp_bl - 0.15}] [expr {$sp_y - 0.1}] [expr {$sp_bl + 0.14}] [expr {$sp_via + 0.105}]
+rect m1 [expr {$sp_blb - 0.14}] [expr {$sp_y - 0.1}] [expr {$sp_blb + 0.15}] [expr {$sp_via + 0.105}]
 
 # cross coupling, mirrored except for the track order
 set left_line [expr {($pair_gl + $sp_gl) / 2.0}]
@@ -632,8 +635,10 @@ set out_x0 [expr {$pair_out - 0.08}]
 set out_x1 [expr {$sp_out + 0.08}]
 set outb_x0 [expr {$sp_outb - 0.08}]
 set outb_x1 [expr {$pair_outb + 0.08}]
-rect m1 $out_x0 [expr {$s3_y + 0.07}] $out_x1 [expr {$sp_y + 0.5}]
-rect m1 $outb_x0 [expr {$s3_y + 0.07}] $outb_x1 [expr {$sp_y + 0.5}]
+rect m1 $out_x0 [expr {$s3_y + 0.07}] $out_x1 [expr {$out_y + 0.105}]
+rect m1 $outb_x0 [expr {$s3_y + 0.07}] $outb_x1 [expr {$out_y + 0.105}]
+rect m1 [expr {$sp_out - 0.13}] $out_y $out_x1 [expr {$sp_y + 0.15}]
+rect m1 $outb_x0 $out_y [expr {$sp_outb + 0.13}] [expr {$sp_y + 0.15}]
 set out_pc [expr {$outb_x0 - 0.31}]
 set outb_pc [expr {$out_x1 + 0.31}]
 polycont $out_pc $out_y h
@@ -658,11 +663,11 @@ set head_y [expr {$smp_y + 0.22}]
 set p [strip p [expr {$sp_top - 0.15}] $head_y $head_items]
 lassign $p head_top head_g head_vdd
 set head_bottom [expr {$head_y + max($sa_head_w, $tap_h)}]
-set head_via [expr {$head_y + 0.2}]
+set head_via [expr {$head_y + 0.15}]
 m1_patch $sp_top $sp_via h
-via1 $sp_top $sp_via
+via1 $sp_top $sp_via h
 m1_patch $head_top $head_via h
-via1 $head_top $head_via
+via1 $head_top $head_via h
 vwire m2 $sp_top $sp_via $head_via $m2_w
 
 set pwr_n_y [expr {$head_bottom + 0.27}]

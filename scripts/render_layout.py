@@ -15,6 +15,7 @@ def main():
     parser.add_argument("--width", type=int, default=300)
     parser.add_argument("--height", type=int, default=1200)
     parser.add_argument("--window", help="x0,y0,x1,y1 in um")
+    parser.add_argument("--rotate", action="store_true", help="turn a tall cell on its side")
     args = parser.parse_args()
 
     if not os.path.isfile(args.gds):
@@ -26,7 +27,12 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(args.gds)
+    layout = db.Layout()
+    layout.read(args.gds)
+    if args.rotate:
+        for cell in layout.each_cell():
+            cell.transform(db.Trans(db.Trans.R90))
+    view.show_layout(layout, False)
     view.load_layer_props(colours)
     view.max_hier()
     if args.window:

@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlist ctrl core benches layout sim test clean
+.PHONY: all netlist ctrl core benches layout picture sim test clean
 
 all: netlist ctrl core benches layout
 
@@ -66,6 +66,11 @@ build/layout/lyssram_column.gds: layout/lyssram_column.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		$< >build/layout/magic.log 2>&1 </dev/null || { cat build/layout/magic.log; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+# the committed picture of the slice
+PYTHON_EXE ?= python3
+picture: build/layout/lyssram_column.gds
+	$(PYTHON_EXE) scripts/render_layout.py $< doc/lyssram_column.png --width 2400 --height 140 --rotate
 
 # a write and a read at typical, controller on transistors
 sim: all

@@ -290,6 +290,7 @@ set bit_wl_y 0.37
 set bit_n_y [expr {$bit_wl_y + 0.26}]
 set bit_n_top [expr {$bit_n_y + max($bit_pull_down_w, $bit_access_w, $tap_h)}]
 set bit_q_y [expr {$bit_n_top + 0.22}]
+# the two poly contacts overlap in x, so the tracks sit a pad and a poly space apart
 set bit_qb_y [expr {$bit_q_y + 0.48}]
 set bit_p_y [expr {$bit_qb_y + 0.22}]
 set bit_p_top [expr {$bit_p_y + max($bit_pull_up_w, $tap_h)}]

@@ -49,7 +49,6 @@ set jog_gate 0.07
 set diff_gap 0.25
 set endcap 0.18
 set tap_h 0.30
-set m1_w 0.16
 set m2_w 0.2
 
 drc off
@@ -554,7 +553,7 @@ hwire m2 $wn2_vss_a $wn2_vss_b $vss_rail_1 $m2_w
 via1 $vss_x $vss_rail_1 h
 via2 $vss_x $vss_rail_1 h
 
-# supply rail onto the spines; the metal 2 landing is square for its minimum area
+# supply rail onto a spine; the metal 2 landing is sized for its minimum area
 proc rail_via {x y {shape tall}} {
     if {$shape eq "tall"} {
         rect m2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
@@ -625,11 +624,9 @@ rect m1 [expr {$sp_bl - 0.15}] [expr {$sp_y - 0.1}] [expr {$sp_bl + 0.14}] [expr
 rect m1 [expr {$sp_blb - 0.14}] [expr {$sp_y - 0.1}] [expr {$sp_blb + 0.15}] [expr {$sp_via + 0.105}]
 
 # cross coupling, mirrored except for the track order
-set left_line [expr {($pair_gl + $sp_gl) / 2.0}]
-set right_line [expr {($pair_gr + $sp_gr) / 2.0}]
 set line_l [expr {min($sa_n_l, $sa_p_l)}]
-set left_line [expr {$sp_gl}]
-set right_line [expr {$sp_gr}]
+set left_line $sp_gl
+set right_line $sp_gr
 poly_line $left_line $s3_y $sp_y $line_l
 poly_line $right_line $s3_y $sp_y $line_l
 set out_x0 [expr {$pair_out - 0.08}]

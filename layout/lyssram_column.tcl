@@ -285,7 +285,8 @@ set cell_w [snap5 [expr {$bit_strip + 0.22}]]
 set bit_x [expr {($cell_w - $bit_strip) / 2.0}]
 
 # vertical stack: tie, word line, n row, cross-coupling tracks, p row, tie
-set bit_wl_y 0.37
+# the word line keeps clear of the ground rail, whose coupling was most of its load
+set bit_wl_y 0.50
 set bit_n_y [expr {$bit_wl_y + 0.26}]
 set bit_n_top [expr {$bit_n_y + max($bit_pull_down_w, $bit_access_w, $tap_h)}]
 set bit_q_y [expr {$bit_n_top + 0.22}]

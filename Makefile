@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlist ctrl core benches layout picture sim test crossings clean
+.PHONY: all netlist ctrl core benches layout picture rules sim test crossings clean
 
 all: netlist ctrl core benches layout
 
@@ -76,7 +76,11 @@ picture: build/layout/lyssram_column.gds
 sim: all
 	signoff sim signoff/lyssram.toml access --corner tt
 
-test:
+# the project's own check of LU.b and the wide-metal spacing on the drawn slice
+rules: build/layout/lyssram_column.gds
+	python3 -m measure.layout_rules $< --cell lyssram_column
+
+test: rules
 	python3 -m pytest -q tests
 
 # each block's shortest bench at the crossings of the ranges, outside CI

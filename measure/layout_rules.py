@@ -189,7 +189,7 @@ def main(argv=None):
         if count:
             print(f"wide_space_{name}: {count} below the rule, smallest {smallest:.3f} um")
     print(f"wide_space_violations = {total}")
-    return 0
+    return 1 if far or total else 0
 
 
 if __name__ == "__main__":

@@ -106,11 +106,16 @@ def test_lines_outside_the_rule_pass(tmp_path, name):
 
 
 def test_command_line_prints_figures(tmp_path, capsys):
-    assert layout_rules.main([str(draw("far_nplus", tmp_path))]) == 0
+    assert layout_rules.main([str(draw("far_nplus", tmp_path))]) == 1
     printed = capsys.readouterr().out
     assert "lu_b_worst_um = 27.000" in printed
     assert "lu_b_violations = 1" in printed
     assert "wide_space_violations = 0" in printed
+
+
+def test_command_line_passes_a_clean_case(tmp_path, capsys):
+    assert layout_rules.main([str(draw("clean", tmp_path))]) == 0
+    assert "lu_b_violations = 0" in capsys.readouterr().out
 
 
 def test_missing_file_fails(tmp_path):

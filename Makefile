@@ -80,7 +80,13 @@ sim: all
 rules: build/layout/lyssram_column.gds
 	python3 -m measure.layout_rules $< --cell lyssram_column
 
-test: rules
+# the python packages that the measurements and their tests import
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q -r $<
+	@touch $@
+
+test: build/python.stamp rules
 	python3 -m pytest -q tests
 
 # each block's shortest bench at the crossings of the ranges, outside CI

@@ -166,3 +166,11 @@ Latch nodes discharged by a long stop
    of VDD at tt and the latch split 34 mV for a 40 mV bitline split. With the pass gates
    opened while the precharge is still on, the common mode is 97.7% at tt and the split is
    the same as from mid-supply or larger.
+
+Sample-done clear stack with SENSE on every gate
+   A trial planted fault put SENSE on all three gates of the sample-done clear stack, so that
+   the latch clears while WLEN is still high. The reopen bench at tt still printed a word-line
+   peak of 26 mV, because the word-line enable also waits for the precharge to be off, and the
+   precharge is back on once SENSE falls. The earlier 1231 mV reopening came from a phase
+   generator without that term. The trial was dropped as a planted fault, since no row could
+   see it, and a bitcell pull-down drawn at the access width stands in its place.

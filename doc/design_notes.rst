@@ -170,7 +170,8 @@ Latch nodes discharged by a long stop
 Sample-done clear stack with SENSE on every gate
    A trial planted fault put SENSE on all three gates of the sample-done clear stack, so that
    the latch clears while WLEN is still high. The reopen bench at tt still printed a word-line
-   peak of 26 mV, because the word-line enable also waits for the precharge to be off, and the
-   precharge is back on once SENSE falls. The earlier 1231 mV reopening came from a phase
-   generator without that term. The trial was dropped as a planted fault, since no row could
+   peak of 26 mV. The word-line enable also waits for the delayed WLEN and for the precharge
+   to be off, and one of those terms holds the word line down in the present phase generator;
+   which one was not traced. The 1231 mV reopening above was measured on an earlier phase
+   generator. The trial was dropped as a planted fault, since no row could
    see it, and a bitcell pull-down drawn at the access width stands in its place.

@@ -1,7 +1,12 @@
 """Type out the macro-level benches: clocked sequences of writes and reads as PWL sources."""
 
+import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import core_spice  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORDS = 16
 BITS = 16
 TRIM_CODE = 0
@@ -390,6 +395,77 @@ def energy_deck():
     return "\n".join(lines) + "\n"
 
 
+def probe_column(imbalance):
+    """The column slice with a charge step onto BL at each precharge release, against a read of 0."""
+    text = (ROOT / "spice" / "lyssram_column.spice").read_text()
+    text = text.replace("lyssram_column", "lyssram_column_probe")
+    # the copy is the schematic, so it takes back the wire estimates that the drawn slice replaced
+    step = [
+        "* wire estimates: 16 cell pitches of bitline on metal 2, about 40 um",
+        "cbl BL VSS 8f",
+        "cblb BLB VSS 8f",
+        "cout OUT VSS 0.5f",
+        "coutb OUTB VSS 0.5f",
+        "* bench imbalance: the precharge release couples a rising edge onto BL",
+        "xprobe_buffer PROBE_STEP PCHI_N VDD VSS sg13g2_buf_1",
+        f"cprobe PROBE_STEP BL {imbalance}",
+    ]
+    return text.replace(".ends lyssram_column_probe", "\n".join(step) + "\n.ends lyssram_column_probe").splitlines()
+
+
+def q_hold_deck():
+    address = 5
+    # bit 0 reads 0 against the imbalance; the other bits hold 0s and 1s
+    word = 0x6C92
+    # the step splits the bitlines by about 55 mV/fF at 1.2 V, so 0.66 fF V / vdd holds
+    # 30 mV at every supply, beyond the largest offset of the 40 samples at typical
+    imbalance = "{0.66e-15 / vdd}"
+    cycles = [cycle(), cycle("write", address, word), cycle("read", address), cycle("read", address), cycle()]
+    timeline = Timeline(cycles)
+    timeline.levels = enable_waves(timeline)
+    pins = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
+    core = core_spice.core("lyssram_core_probe", dict.fromkeys(("buffers", "rows", "timing", "columns"), "VDD"))
+    core = [line.replace(" lyssram_column", " lyssram_column_probe") if line.startswith("xcolumn0 ") else line
+            for line in core]
+    lines = header("lyssram output hold while the same value is read twice", [".include $ROOT/spice/lyssram_buffer.spice"])
+    lines += probe_column(imbalance) + [""] + core
+    lines += sources(timeline, pins, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core_probe", ""]
+
+    # the second read, from its edge to the next
+    start = timeline.edges[3]
+    stop = timeline.edges[4]
+    window = f"from={start * 1e9:.4f}n to={stop * 1e9:.4f}n"
+    excursions = []
+    for bit in range(BITS):
+        if (word >> bit) & 1:
+            lines.append(f".meas tran q{bit}_low min v(Q{bit}) {window}")
+            lines.append(f".meas tran q{bit}_move param='vdd - q{bit}_low'")
+        else:
+            lines.append(f".meas tran q{bit}_high max v(Q{bit}) {window}")
+            lines.append(f".meas tran q{bit}_move param='q{bit}_high'")
+        excursions.append(f"q{bit}_move")
+    lines.append(f".meas tran q_glitch_mv param='1000 * {nested('max', excursions)}'")
+    lines.append(".meas tran q_probe_mv param='1000 * q0_move'")
+    # the node that holds Q low in the imbalanced column, pulled by the set stack
+    lines.append(f".meas tran state_low min v(xcore.xcolumn0.xlatch.state_n) {window}")
+    lines.append(".meas tran state_dip_mv param='1000 * (vdd - state_low)'")
+
+    # the imbalance seen at the latch: column 0 against column 2, which also reads 0
+    at_sample_end = f"v(xcore.SMP_N)='vdd/2' rise=1 td={start * 1e9:.4f}n"
+    for bit in (0, 2):
+        column = f"xcore.xcolumn{bit}"
+        lines.append(f".meas tran latch{bit} find par('v({column}.OUT)-v({column}.OUTB)') when {at_sample_end}")
+    lines.append(".meas tran imbalance_mv param='1000 * (latch0 - latch2)'")
+    lines.append(".meas tran latch_split_mv param='-1000 * latch0'")
+    checks, totals = reads_checked(timeline, [(2, word), (3, word)], 2, "read")
+    lines += checks
+    lines.append(f".meas tran errors param='{' + '.join(totals)}'")
+    # a step of 0.1 ns stalls with a timestep too small before the first edge at ss_cold
+    lines += control(timeline.stop, "0.05n")
+    return "\n".join(lines) + "\n"
+
+
 GROUPS = ("buffers", "rows", "timing", "columns")
 
 
@@ -406,7 +482,8 @@ def control(stop, max_step):
 
 
 DECKS = {"access": access_deck, "pattern": pattern_deck, "read_current": read_current_deck,
-         "standby": standby_deck, "kickback": kickback_deck, "energy": energy_deck}
+         "standby": standby_deck, "kickback": kickback_deck, "energy": energy_deck,
+         "q_hold": q_hold_deck}
 
 
 if __name__ == "__main__":

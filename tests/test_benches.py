@@ -58,7 +58,7 @@ def test_clock_rises_at_each_edge():
     assert "15.0000n" in wave
 
 
-@pytest.mark.parametrize("name", ["access", "pattern", "read_current", "standby", "kickback", "energy"])
+@pytest.mark.parametrize("name", ["access", "pattern", "read_current", "standby", "kickback", "energy", "q_hold"])
 def test_power_up_settles_before_the_first_edge(name):
     deck = benches.DECKS[name]()
     assert next(line for line in deck.splitlines() if line.startswith(".tran")).endswith(" uic")
@@ -104,7 +104,7 @@ def source_waves(deck):
             yield line, pwl_times(line[line.index("pwl(") + 4:line.rindex(")")])
 
 
-@pytest.mark.parametrize("name", ["access", "pattern", "read_current", "standby", "kickback", "energy"])
+@pytest.mark.parametrize("name", ["access", "pattern", "read_current", "standby", "kickback", "energy", "q_hold"])
 def test_every_source_moves_forward_in_time(name):
     for line, times in source_waves(benches.DECKS[name]()):
         assert all(later >= earlier for earlier, later in zip(times, times[1:])), line[:40]
@@ -121,3 +121,30 @@ def test_energy_window_holds_two_reads():
     stop = float(window.split("to=")[1].split("n")[0])
     assert abs((stop - start) - 20.0) < 1e-6
     assert "* vdd / 2 * 1e15" in deck
+
+
+def test_q_hold_watches_the_second_read_against_each_stored_bit():
+    deck = benches.q_hold_deck().splitlines()
+    low = next(line for line in deck if line.startswith(".meas tran q1_low "))
+    high = next(line for line in deck if line.startswith(".meas tran q0_high "))
+    # word 0x6C92: bit 1 holds a one, so Q1 may only dip; bit 0 holds a zero, so Q0 may only rise
+    assert " min v(Q1) " in low and " max v(Q0) " in high
+    assert not any(line.startswith(".meas tran q0_low ") or line.startswith(".meas tran q1_high ") for line in deck)
+    start = float(high.split("from=")[1].split("n")[0])
+    stop = float(high.split("to=")[1].split("n")[0])
+    # idle, write, read, read, idle from 5 ns on a 10 ns clock
+    assert (start, stop) == (35.0, 45.0)
+
+
+def test_q_hold_imbalances_one_column_only():
+    deck = benches.q_hold_deck().splitlines()
+    columns = [line for line in deck if line.startswith("xcolumn")]
+    assert len(columns) == 16
+    assert columns[0].endswith(" lyssram_column_probe")
+    assert all(line.endswith(" lyssram_column") for line in columns[1:])
+    probe = deck[deck.index(next(line for line in deck if line.startswith(".subckt lyssram_column_probe"))):]
+    probe = probe[:probe.index(".ends lyssram_column_probe")]
+    assert any(line.startswith("cprobe PROBE_STEP BL ") for line in probe)
+    assert not any(line.startswith("cprobe") and " BLB " in line for line in probe)
+    imbalance = next(line for line in deck if line.startswith(".meas tran imbalance_mv "))
+    assert "latch0 - latch2" in imbalance

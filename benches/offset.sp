@@ -41,7 +41,7 @@ coutb outb 0 0.5f
 cq q 0 5f
 
 * input: a falling edge coupled onto one bitline, as a cell pulls it during the word line
-* the coupling is far below any kit capacitor, so it is a plain capacitor; the bisection alters it
+* the coupling is far below any kit capacitor, so it is a plain capacitor that the bisection alters
 vinject inject_in 0 pwl(0 {vdd} 1.35n {vdd} 1.4n 0)
 xbinject inject inject_in vdd 0 sg13g2_buf_1
 cinjtrue inject bl 0

@@ -59,8 +59,9 @@ set num_threads=1
 save v(q) v(ole)
 tran 10p 18n 0 20p
 let half = @vdd[dc] / 2
-meas tran q_word0 find v(q) at=11.5n
-meas tran q_word15 find v(q) at=16.5n
+* q is read once the output latch holds it, 0.4 ns after OLE falls
+meas tran q_word0 find v(q) at=12n
+meas tran q_word15 find v(q) at=17n
 let errors = (q_word0 lt half) + (q_word15 gt half)
 echo errors = $&errors
 meas tran q_delay trig v(ole) val=$&half rise=2 targ v(q) val=$&half fall=1 td=15n

@@ -175,3 +175,9 @@ Sample-done clear stack with SENSE on every gate
    which one was not traced. The 1231 mV reopening above was measured on an earlier phase
    generator. The trial was dropped as a planted fault, since no row could
    see it, and a bitcell pull-down drawn at the access width stands in its place.
+
+Slice output read while it was still moving
+   The slice bench first read Q 0.9 ns after OLE rose. At ss, 1.08 V and 105 C (a crossing,
+   extracted slice) Q took 767 ps from OLE to half supply and was read at 0.43 V on its way
+   down, which the half-supply threshold still counted as a 0. The bench now reads Q 0.4 ns
+   after OLE falls, from the value that the output latch holds, and prints 2 mV there.

@@ -451,12 +451,9 @@ def q_hold_deck():
     lines.append(f".meas tran state_low min v(xcore.xcolumn0.xlatch.state_n) {window}")
     lines.append(".meas tran state_dip_mv param='1000 * (vdd - state_low)'")
 
-    # the imbalance seen at the latch: column 0 against column 2, which also reads 0
+    # what is left of the split at the imbalanced column's latch when the sample ends
     at_sample_end = f"v(xcore.SMP_N)='vdd/2' rise=1 td={start * 1e9:.4f}n"
-    for bit in (0, 2):
-        column = f"xcore.xcolumn{bit}"
-        lines.append(f".meas tran latch{bit} find par('v({column}.OUT)-v({column}.OUTB)') when {at_sample_end}")
-    lines.append(".meas tran imbalance_mv param='1000 * (latch0 - latch2)'")
+    lines.append(f".meas tran latch0 find par('v(xcore.xcolumn0.OUT)-v(xcore.xcolumn0.OUTB)') when {at_sample_end}")
     lines.append(".meas tran latch_split_mv param='-1000 * latch0'")
     checks, totals = reads_checked(timeline, [(2, word), (3, word)], 2, "read")
     lines += checks

@@ -146,5 +146,5 @@ def test_q_hold_imbalances_one_column_only():
     probe = probe[:probe.index(".ends lyssram_column_probe")]
     assert any(line.startswith("cprobe PROBE_STEP BL ") for line in probe)
     assert not any(line.startswith("cprobe") and " BLB " in line for line in probe)
-    imbalance = next(line for line in deck if line.startswith(".meas tran imbalance_mv "))
-    assert "latch0 - latch2" in imbalance
+    split = next(line for line in deck if line.startswith(".meas tran latch0 "))
+    assert "v(xcore.xcolumn0.OUT)-v(xcore.xcolumn0.OUTB)" in split

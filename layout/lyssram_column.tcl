@@ -132,7 +132,7 @@ proc via1 {x y {dir v}} {via via1 m1 m2 $x $y $dir}
 proc via2 {x y {dir v}} {via via2 m2 m3 $x $y $dir}
 
 # a row of devices on one diffusion, bottom edge at y, starting at x
-# items: c (contact), g W L [pad] (gate, pad widens its gaps), d (bare diffusion between two gates of one width)
+# items: c (contact), g W L [pad] (gate, pad widens its gaps), d (bare diffusion between two gates, as tall as the wider)
 # returns the centre x of every item; gates get poly with end caps, contacts metal 1
 proc strip {type x y items} {
     global cont cont_diff cont_gate jog_gate diff_gap endcap tap_h
@@ -146,7 +146,11 @@ proc strip {type x y items} {
         set item [lindex $items $i]
         switch [lindex $item 0] {
             g {lappend heights [lindex $item 1]}
-            d {lappend heights [lindex [lindex $items [expr {$i - 1}]] 1]}
+            d {
+                set before [lindex [lindex $items [expr {$i - 1}]] 1]
+                set after [lindex [lindex $items [expr {$i + 1}]] 1]
+                lappend heights [expr {max($before, $after)}]
+            }
             c {
                 set h $tap_h
                 foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
@@ -178,7 +182,7 @@ proc strip {type x y items} {
         switch $kind {
             c {set width $cont}
             g {set width [lindex $item 2]}
-            d {set width $diff_gap}
+            d {set width [bare_width $items $i]}
         }
         lappend left $cursor
         lappend right [expr {$cursor + $width}]
@@ -202,7 +206,12 @@ proc strip {type x y items} {
                 rect $diff [expr {$x0 - $jog_gate}] $y [expr {$x1 + $jog_gate}] [expr {$y + $h}]
             }
             d {
-                rect $diff $x0 $y $x1 [expr {$y + $h}]
+                set before [lindex [lindex $items [expr {$i - 1}]] 1]
+                set after [lindex [lindex $items [expr {$i + 1}]] 1]
+                rect $diff $x0 $y $x1 [expr {$y + min($before, $after)}]
+                set a [expr {$before < $after ? $x0 + $jog_gate : $x0}]
+                set b [expr {$after < $before ? $x1 - $jog_gate : $x1}]
+                rect $diff $a $y $b [expr {$y + $h}]
             }
         }
     }
@@ -228,6 +237,17 @@ proc strip {type x y items} {
     return $centres
 }
 
+# between gates of two widths the step keeps clear of the narrower gate and leaves the wider its full extension
+proc bare_width {items i} {
+    global diff_gap jog_gate
+    set before [lindex [lindex $items [expr {$i - 1}]] 1]
+    set after [lindex [lindex $items [expr {$i + 1}]] 1]
+    if {$before == $after} {
+        return $diff_gap
+    }
+    return [expr {max($diff_gap, 0.23 + $jog_gate)}]
+}
+
 proc gate_pad {item} {
     if {[lindex $item 0] eq "g" && [llength $item] > 3} {
         return [lindex $item 3]
@@ -237,9 +257,10 @@ proc gate_pad {item} {
 
 # length of a strip, for centring
 proc strip_length {items} {
-    global cont cont_diff cont_gate diff_gap
+    global cont cont_diff cont_gate
     set length [expr {2 * $cont_diff}]
     set previous ""
+    set i 0
     foreach item $items {
         set kind [lindex $item 0]
         if {$previous ne "" && $kind ne "d" && $previous ne "d"} {
@@ -249,9 +270,10 @@ proc strip_length {items} {
         switch $kind {
             c {set length [expr {$length + $cont}]}
             g {set length [expr {$length + [lindex $item 2]}]}
-            d {set length [expr {$length + $diff_gap}]}
+            d {set length [expr {$length + [bare_width $items $i]}]}
         }
         set previous $kind
+        incr i
     }
     return $length
 }

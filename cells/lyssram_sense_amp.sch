@@ -68,3 +68,9 @@ C {lab_pin.sym} 820 -180 0 0 {name=l33 lab=BLB}
 C {lab_pin.sym} 780 -150 0 0 {name=l34 lab=SMP_N}
 C {lab_pin.sym} 820 -150 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 820 -120 0 0 {name=l36 lab=OUTB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 0 {name=MPT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum, holds the tail at VDD through the sample so the pair draws nothing from the bitlines} -620 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} -480 170 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} -520 200 0 0 {name=l38 lab=SMP_N}
+C {lab_pin.sym} -480 200 0 0 {name=l39 lab=VDD}
+C {lab_pin.sym} -480 230 0 0 {name=l40 lab=tail}

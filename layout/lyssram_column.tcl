@@ -27,6 +27,8 @@ set sa_eq_w 0.2
 set sa_eq_l 0.13
 set sa_sample_w 1.0
 set sa_sample_l 0.13
+set sa_tail_w 0.15
+set sa_tail_l 0.13
 
 set ol_enable_w 0.3
 set ol_data_w 0.3
@@ -671,32 +673,38 @@ set outb_m2 [expr {$outb_x0 + 0.05}]
 via1 $out_m2 $out_y h
 via1 $outb_m2 $outb_y h
 
-set smp_y [expr {$sp_bottom + 0.22}]
+# the sampling gates join on poly, so that the head's drain comes down on metal 1 and the tail on metal 2
+set smp_y [expr {$sp_bottom + $endcap + 0.18 + 0.065}]
 poly_line $sp_gsl $sp_y $smp_y
 poly_line $sp_gsr $sp_y $smp_y
+hwire poly $sp_gsl $sp_gsr $smp_y 0.13
 polycont $sp_gsl $smp_y h
-polycont $sp_gsr $smp_y h
-hwire m1 $sp_gsl $sp_gsr $smp_y 0.16
-port_label SMP_N m1 [expr {($sp_gsl + $sp_gl) / 2.0}] $smp_y
+m1_patch $sp_gsl $smp_y h
+port_label SMP_N m1 $sp_gsl $smp_y
 
-set head_items [list c [list g $sa_head_w $sa_head_l] c]
-set head_y [expr {$smp_y + 0.22}]
-set p [strip p [expr {$sp_top - 0.15}] $head_y $head_items]
-lassign $p head_top head_g head_vdd
-set head_bottom [expr {$head_y + max($sa_head_w, $tap_h)}]
+# head and tail pull-up share the supply contact; the tail sits on the centre line
+set head_items [list c [list g $sa_tail_w $sa_tail_l] c [list g $sa_head_w $sa_head_l] c]
+set head_y [expr {$smp_y + 0.065 + 0.18 + $endcap}]
+set p [strip p [expr {$centre - 0.15}] $head_y $head_items]
+lassign $p head_tail tail_g head_vdd head_g head_top
+set head_bottom [expr {$head_y + max($sa_head_w, $sa_tail_w, $tap_h)}]
 set head_via [expr {$head_y + 0.15}]
-m1_patch $sp_top $sp_via h
-via1 $sp_top $sp_via h
-m1_patch $head_top $head_via h
-via1 $head_top $head_via h
-vwire m2 $sp_top $sp_via $head_via $m2_w
+poly_line $tail_g $smp_y $head_y
+m1_patch $head_tail $head_via h
+via1 $head_tail $head_via h
+vwire m2 $vss_x $tail_top $head_via $m2_w
+
+set top_y [expr {$sp_bottom + 0.22}]
+vwire m1 $sp_top [expr {$sp_y + 0.15}] $top_y 0.16
+hwire m1 $sp_top $head_top $top_y 0.16
+vwire m1 $head_top $top_y $head_via 0.16
 
 set pwr_n_y [expr {$head_bottom + 0.27}]
-set pwr_n_pc [expr {$head_g - 0.085}]
+set pwr_n_pc [expr {$head_g + 0.085}]
 poly_line $head_g $head_y $pwr_n_y
 polycont $pwr_n_pc $pwr_n_y v
-hwire m1 [expr {$bl_x + 0.04}] $pwr_n_pc $pwr_n_y 0.16
-port_label PWR_N m1 [expr {$bl_x + 0.3}] $pwr_n_y
+rect m1 [expr {$pwr_n_pc - 0.08}] [expr {$pwr_n_y - 0.13}] [expr {$pwr_n_pc + 0.32}] [expr {$pwr_n_y + 0.13}]
+port_label PWR_N m1 [expr {$pwr_n_pc + 0.12}] $pwr_n_y
 
 set vdd_rail_2 [expr {$pwr_n_y + 0.415}]
 tie n 0.25 [expr {$cell_w - 0.25}] $vdd_rail_2

@@ -33,7 +33,7 @@ C {lab_pin.sym} 180 -150 0 0 {name=l10 lab=OUT}
 C {lab_pin.sym} 220 -150 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 220 -120 0 0 {name=l12 lab=OUTB}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 50 0 0 {name=MN1 l=0.3u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {leads the decision, 0.42 um2 each sets most of the 10 mV offset sigma} -300 -10 0 0 0.2 0.2 {}
+T {leads the decision, 0.42 um2 each sets most of the 9 mV offset sigma} -300 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 20 0 0 {name=l13 lab=OUT}
 C {lab_pin.sym} -220 50 0 0 {name=l14 lab=OUTB}
 C {lab_pin.sym} -180 50 0 0 {name=l15 lab=VSS}
@@ -56,13 +56,13 @@ C {lab_pin.sym} 520 20 0 0 {name=l25 lab=OUT}
 C {lab_pin.sym} 480 50 0 0 {name=l26 lab=EQ}
 C {lab_pin.sym} 520 50 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 520 80 0 0 {name=l28 lab=OUTB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -150 0 0 {name=MPS1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pass gate, node lag under a quarter of the sample window} -560 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -150 0 0 {name=MPS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pass gate, 1.0 um gives no less offset and loads SMP_N twice as much} -560 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} -480 -180 0 0 {name=l29 lab=BL}
 C {lab_pin.sym} -520 -150 0 0 {name=l30 lab=SMP_N}
 C {lab_pin.sym} -480 -150 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} -480 -120 0 0 {name=l32 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MPS2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MPS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches MPS1} 800 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -180 0 0 {name=l33 lab=BLB}
 C {lab_pin.sym} 780 -150 0 0 {name=l34 lab=SMP_N}

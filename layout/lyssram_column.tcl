@@ -25,7 +25,7 @@ set sa_foot_w 0.8
 set sa_foot_l 0.13
 set sa_eq_w 0.2
 set sa_eq_l 0.13
-set sa_sample_w 1.0
+set sa_sample_w 0.5
 set sa_sample_l 0.13
 set sa_tail_w 0.15
 set sa_tail_l 0.13

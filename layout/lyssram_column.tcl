@@ -678,9 +678,11 @@ set smp_y [expr {$sp_bottom + $endcap + 0.18 + 0.065}]
 poly_line $sp_gsl $sp_y $smp_y
 poly_line $sp_gsr $sp_y $smp_y
 hwire poly $sp_gsl $sp_gsr $smp_y 0.13
-polycont $sp_gsl $smp_y h
-m1_patch $sp_gsl $smp_y h
-port_label SMP_N m1 $sp_gsl $smp_y
+set smp_pad_y [expr {$smp_y + 0.2}]
+poly_line $sp_gsl $smp_y $smp_pad_y
+polycont $sp_gsl $smp_pad_y h
+m1_patch $sp_gsl $smp_pad_y h
+port_label SMP_N m1 $sp_gsl $smp_pad_y
 
 # head and tail pull-up share the supply contact; the tail sits on the centre line
 set head_items [list c [list g $sa_tail_w $sa_tail_l] c [list g $sa_head_w $sa_head_l] c]
@@ -696,7 +698,8 @@ vwire m2 $vss_x $tail_top $head_via $m2_w
 
 set top_y [expr {$sp_bottom + 0.22}]
 vwire m1 $sp_top [expr {$sp_y + 0.15}] $top_y 0.16
-hwire m1 $sp_top $head_top $top_y 0.16
+# the stub mirrors the jog, so that out and outb see the head's drain alike
+hwire m1 [expr {2 * $centre - $head_top}] $head_top $top_y 0.16
 vwire m1 $head_top $top_y $head_via 0.16
 
 set pwr_n_y [expr {$head_bottom + 0.27}]
@@ -810,8 +813,9 @@ vwire m2 $spine_left $state_y $ln2_via $m2_w
 vwire m2 $spine_right $state_n_y $ln2_via $m2_w
 
 set ol_out_y [expr {$ln2_bottom + 0.30}]
-set ol_outb_y [expr {$ol_out_y + 0.40}]
-set ole_y [expr {$ol_outb_y + 0.48}]
+# the enable track runs between the two data tracks, so that it couples to both alike
+set ole_y [expr {$ol_out_y + 0.40}]
+set ol_outb_y [expr {$ole_y + 0.40}]
 set ol_out_pc [expr {$ln2_gout - 0.02}]
 set ol_outb_pc [expr {$ln2_goutb + 0.02}]
 poly_line $ln2_gout $ln2_y $ol_out_y
@@ -822,11 +826,12 @@ hwire m1 $out_m2 $ol_out_pc $ol_out_y 0.16
 hwire m1 $ol_outb_pc $outb_m2 $ol_outb_y 0.16
 via1 $out_m2 $ol_out_y h
 via1 $outb_m2 $ol_outb_y h
-vwire m2 $out_m2 $out_y $ol_out_y $m2_w
-vwire m2 $outb_m2 $outb_y $ol_outb_y $m2_w
+# out and outb run the same length, so that they load alike and see the tail and enable alike
+vwire m2 $out_m2 $out_y $ol_outb_y $m2_w
+vwire m2 $outb_m2 $out_y $ol_outb_y $m2_w
 
-set ole_l_pc [expr {$ln2_gel - 0.02}]
-set ole_r_pc [expr {$ln2_ger + 0.02}]
+set ole_l_pc [expr {$ln2_gel - 0.1}]
+set ole_r_pc [expr {$ln2_ger + 0.1}]
 poly_line $ln2_gel $ln2_y $ole_y
 poly_line $ln2_ger $ln2_y $ole_y
 polycont $ole_l_pc $ole_y h
@@ -834,7 +839,7 @@ polycont $ole_r_pc $ole_y h
 hwire m1 $ole_l_pc $ole_r_pc $ole_y 0.16
 port_label OLE m1 $centre $ole_y
 
-set periphery_bottom [expr {$ole_y + 0.3}]
+set periphery_bottom [expr {$ol_outb_y + 0.3}]
 vwire m2 $bl_x 0 $sp_via $m2_w
 vwire m2 $blb_x 0 $sp_via $m2_w
 vwire m3 $vss_x 0 $vss_rail_2 $m2_w

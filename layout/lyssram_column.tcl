@@ -75,7 +75,7 @@ proc snap5 {v} {
     return [format %.3f [expr {round($v * 200.0) / 200.0}]]
 }
 
-proc rect {layer x0 y0 x1 y1} {
+proc area {x0 y0 x1 y1} {
     global ox oy fx fy
     set ax [expr {$ox + $fx * $x0}]
     set bx [expr {$ox + $fx * $x1}]
@@ -84,7 +84,19 @@ proc rect {layer x0 y0 x1 y1} {
     if {$ax > $bx} {lassign [list $bx $ax] ax bx}
     if {$ay > $by} {lassign [list $by $ay] ay by}
     box values [snap5 $ax] [snap5 $ay] [snap5 $bx] [snap5 $by]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
     paint $layer
+}
+
+# takes the contact and its metal off part of a strip's contact, leaving bare diffusion
+proc trim_contact {type x y0 y1} {
+    area [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    erase [expr {$type eq "n" ? "ndc" : "pdc"}]
+    erase m1
+    paint [expr {$type eq "n" ? "ndiff" : "pdiff"}]
 }
 
 # wires between centre points, with square ends
@@ -621,6 +633,8 @@ set s3_y [expr {$s2_bottom + 0.46}]
 set n [strip n [centred $pair_items] $s3_y $pair_items]
 lassign $n pair_out pair_gl pair_tail pair_gr pair_outb
 set s3_bottom [expr {$s3_y + max($sa_n_w, $tap_h)}]
+# the out track passes closer to the pair than the outb track, so the tail contact stops short of it
+trim_contact n $pair_tail [expr {$s3_bottom - 0.57}] [expr {$s3_bottom - 0.07}]
 set s2_mid [expr {$s2_y + 0.15}]
 hwire m1 $pair_out $eq_out $s2_mid 0.16
 hwire m1 $eq_outb $pair_outb $s2_mid 0.16
@@ -643,6 +657,8 @@ set p [strip p [expr {$bl_x - 0.15}] $sp_y $sp_items]
 lassign $p sp_bl sp_gsl sp_out sp_gl sp_top sp_gr sp_outb sp_gsr sp_blb
 set sp_bottom [expr {$sp_y + max($sa_sample_w, $sa_p_w, $tap_h)}]
 set sp_via [expr {$sp_y + 0.15}]
+# likewise the head's drain contact stops short of the outb track
+trim_contact p $sp_top [expr {$sp_y + 0.07}] [expr {$sp_y + 0.17}]
 via1 $sp_bl $sp_via h
 via1 $sp_blb $sp_via h
 rect m1 [expr {$sp_bl - 0.15}] [expr {$sp_y - 0.1}] [expr {$sp_bl + 0.14}] [expr {$sp_via + 0.105}]
@@ -697,7 +713,7 @@ via1 $head_tail $head_via h
 vwire m2 $vss_x $tail_top $head_via $m2_w
 
 set top_y [expr {$sp_bottom + 0.22}]
-vwire m1 $sp_top [expr {$sp_y + 0.15}] $top_y 0.16
+vwire m1 $sp_top [expr {$sp_y + 0.25}] $top_y 0.16
 # the stub mirrors the jog, so that out and outb see the head's drain alike
 hwire m1 [expr {2 * $centre - $head_top}] $head_top $top_y 0.16
 vwire m1 $head_top $top_y $head_via 0.16

@@ -689,7 +689,7 @@ set outb_m2 [expr {$outb_x0 + 0.05}]
 via1 $out_m2 $out_y h
 via1 $outb_m2 $outb_y h
 
-# the sampling gates join on poly, so that the head's drain comes down on metal 1 and the tail on metal 2
+# the sampling gates join on poly, which leaves metal 1 to the head's drain and metal 2 to the tail
 set smp_y [expr {$sp_bottom + $endcap + 0.18 + 0.065}]
 poly_line $sp_gsl $sp_y $smp_y
 poly_line $sp_gsr $sp_y $smp_y
@@ -700,7 +700,7 @@ polycont $sp_gsl $smp_pad_y h
 m1_patch $sp_gsl $smp_pad_y h
 port_label SMP_N m1 $sp_gsl $smp_pad_y
 
-# head and tail pull-up share the supply contact; the tail sits on the centre line
+# head and tail pull-ups on one strip, the tail contact on the centre line
 set head_items [list c [list g $sa_tail_w $sa_tail_l] c [list g $sa_head_w $sa_head_l] c]
 set head_y [expr {$smp_y + 0.065 + 0.18 + $endcap}]
 set p [strip p [expr {$centre - 0.15}] $head_y $head_items]
@@ -714,7 +714,7 @@ vwire m2 $vss_x $tail_top $head_via $m2_w
 
 set top_y [expr {$sp_bottom + 0.22}]
 vwire m1 $sp_top [expr {$sp_y + 0.25}] $top_y 0.16
-# the stub mirrors the jog, so that out and outb see the head's drain alike
+# the jog has a mirror stub, to couple the head's drain to out and outb alike
 hwire m1 [expr {2 * $centre - $head_top}] $head_top $top_y 0.16
 vwire m1 $head_top $top_y $head_via 0.16
 
@@ -829,7 +829,7 @@ vwire m2 $spine_left $state_y $ln2_via $m2_w
 vwire m2 $spine_right $state_n_y $ln2_via $m2_w
 
 set ol_out_y [expr {$ln2_bottom + 0.30}]
-# the enable track runs between the two data tracks, so that it couples to both alike
+# the enable track runs between the two data tracks, to couple to both alike
 set ole_y [expr {$ol_out_y + 0.40}]
 set ol_outb_y [expr {$ole_y + 0.40}]
 set ol_out_pc [expr {$ln2_gout - 0.02}]
@@ -842,7 +842,7 @@ hwire m1 $out_m2 $ol_out_pc $ol_out_y 0.16
 hwire m1 $ol_outb_pc $outb_m2 $ol_outb_y 0.16
 via1 $out_m2 $ol_out_y h
 via1 $outb_m2 $ol_outb_y h
-# out and outb run the same length, so that they load alike and see the tail and enable alike
+# out and outb run the same length, to load alike and couple to the tail and enable alike
 vwire m2 $out_m2 $out_y $ol_outb_y $m2_w
 vwire m2 $outb_m2 $out_y $ol_outb_y $m2_w
 

@@ -181,3 +181,34 @@ Slice output read while it was still moving
    extracted slice) Q took 767 ps from OLE to half supply and was read at 0.43 V on its way
    down, which the half-supply threshold still counted as a 0. The bench now reads Q 0.4 ns
    after OLE falls, from the value that the output latch holds, and prints 2 mV there.
+
+Column slice layout
+-------------------
+
+Bare diffusion between gates of two widths
+   A trial with 0.5 um data transistors beside 0.3 um enable transistors in one device strip
+   broke Act.c and Gat.d where the diffusion stepped down between the gates. The script now
+   draws that diffusion as tall as the wider gate, keeps the step 0.07 um from the narrower
+   gate, and makes the shared diffusion 0.30 um long so that the wider gate keeps its 0.23 um
+   extension. Trials with pass gates of 0.5 um, tails of 0.2 and 0.4 um, keepers of 0.3 um and
+   data of 0.5 um beside enables of 0.3 or 0.5 um all passed DRC and LVS.
+
+OLE between the data tracks
+   Moving the OLE track between the two data tracks, at 0.40 um pitch, put the corners of its
+   poly contact pads 0.156 um apart, under the 0.18 um of Gat.b. The OLE poly contacts were
+   moved 0.1 um outward.
+
+OUT and OUTB loaded alike in total but not in kind
+   After the tail pull-up was added, OUT and OUTB had equal total wiring but coupled unequally
+   to the tail (0.115 fF apart), the head drain and OLE. Equal metal-2 lengths for OUT and
+   OUTB, OLE between the data tracks and a mirror stub on the head-drain jog bring the totals
+   to 3.947 and 3.958 fF and the tail difference to 0.024 fF (extracted slice). A difference of
+   0.056 fF to the head drain remains, because one cross-coupling track lies nearer the pair and
+   the other nearer the pull-ups. The sa_offset row runs on the schematic cell, so this bias is
+   not simulated.
+
+A false comment in the planted layout fault
+   The first header of the track-pitch fault called 0.40 um the Metal1 pitch, which is 0.42 um
+   in the kit. The header now says what the slip does: the two tracks sit 0.40 um apart by
+   metal-1 line and space alone, and the 0.30 um poly contact pads under them come 0.10 um
+   apart, against the 0.18 um of Gat.b.

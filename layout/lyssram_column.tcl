@@ -25,8 +25,10 @@ set sa_foot_w 0.8
 set sa_foot_l 0.13
 set sa_eq_w 0.2
 set sa_eq_l 0.13
-set sa_sample_w 1.0
+set sa_sample_w 0.5
 set sa_sample_l 0.13
+set sa_tail_w 0.15
+set sa_tail_l 0.13
 
 set ol_enable_w 0.3
 set ol_data_w 0.3
@@ -73,7 +75,7 @@ proc snap5 {v} {
     return [format %.3f [expr {round($v * 200.0) / 200.0}]]
 }
 
-proc rect {layer x0 y0 x1 y1} {
+proc area {x0 y0 x1 y1} {
     global ox oy fx fy
     set ax [expr {$ox + $fx * $x0}]
     set bx [expr {$ox + $fx * $x1}]
@@ -82,7 +84,19 @@ proc rect {layer x0 y0 x1 y1} {
     if {$ax > $bx} {lassign [list $bx $ax] ax bx}
     if {$ay > $by} {lassign [list $by $ay] ay by}
     box values [snap5 $ax] [snap5 $ay] [snap5 $bx] [snap5 $by]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
     paint $layer
+}
+
+# takes the contact and its metal off part of a strip's contact, leaving bare diffusion
+proc trim_contact {type x y0 y1} {
+    area [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    erase [expr {$type eq "n" ? "ndc" : "pdc"}]
+    erase m1
+    paint [expr {$type eq "n" ? "ndiff" : "pdiff"}]
 }
 
 # wires between centre points, with square ends
@@ -132,7 +146,7 @@ proc via1 {x y {dir v}} {via via1 m1 m2 $x $y $dir}
 proc via2 {x y {dir v}} {via via2 m2 m3 $x $y $dir}
 
 # a row of devices on one diffusion, bottom edge at y, starting at x
-# items: c (contact), g W L [pad] (gate, pad widens its gaps), d (bare diffusion between two gates of one width)
+# items: c (contact), g W L [pad] (gate, pad widens its gaps), d (bare diffusion between two gates, as tall as the wider)
 # returns the centre x of every item; gates get poly with end caps, contacts metal 1
 proc strip {type x y items} {
     global cont cont_diff cont_gate jog_gate diff_gap endcap tap_h
@@ -146,7 +160,11 @@ proc strip {type x y items} {
         set item [lindex $items $i]
         switch [lindex $item 0] {
             g {lappend heights [lindex $item 1]}
-            d {lappend heights [lindex [lindex $items [expr {$i - 1}]] 1]}
+            d {
+                set before [lindex [lindex $items [expr {$i - 1}]] 1]
+                set after [lindex [lindex $items [expr {$i + 1}]] 1]
+                lappend heights [expr {max($before, $after)}]
+            }
             c {
                 set h $tap_h
                 foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
@@ -178,7 +196,7 @@ proc strip {type x y items} {
         switch $kind {
             c {set width $cont}
             g {set width [lindex $item 2]}
-            d {set width $diff_gap}
+            d {set width [bare_width $items $i]}
         }
         lappend left $cursor
         lappend right [expr {$cursor + $width}]
@@ -202,7 +220,12 @@ proc strip {type x y items} {
                 rect $diff [expr {$x0 - $jog_gate}] $y [expr {$x1 + $jog_gate}] [expr {$y + $h}]
             }
             d {
-                rect $diff $x0 $y $x1 [expr {$y + $h}]
+                set before [lindex [lindex $items [expr {$i - 1}]] 1]
+                set after [lindex [lindex $items [expr {$i + 1}]] 1]
+                rect $diff $x0 $y $x1 [expr {$y + min($before, $after)}]
+                set a [expr {$before < $after ? $x0 + $jog_gate : $x0}]
+                set b [expr {$after < $before ? $x1 - $jog_gate : $x1}]
+                rect $diff $a $y $b [expr {$y + $h}]
             }
         }
     }
@@ -228,6 +251,17 @@ proc strip {type x y items} {
     return $centres
 }
 
+# between gates of two widths the step keeps clear of the narrower gate and leaves the wider its full extension
+proc bare_width {items i} {
+    global diff_gap jog_gate
+    set before [lindex [lindex $items [expr {$i - 1}]] 1]
+    set after [lindex [lindex $items [expr {$i + 1}]] 1]
+    if {$before == $after} {
+        return $diff_gap
+    }
+    return [expr {max($diff_gap, 0.23 + $jog_gate)}]
+}
+
 proc gate_pad {item} {
     if {[lindex $item 0] eq "g" && [llength $item] > 3} {
         return [lindex $item 3]
@@ -237,9 +271,10 @@ proc gate_pad {item} {
 
 # length of a strip, for centring
 proc strip_length {items} {
-    global cont cont_diff cont_gate diff_gap
+    global cont cont_diff cont_gate
     set length [expr {2 * $cont_diff}]
     set previous ""
+    set i 0
     foreach item $items {
         set kind [lindex $item 0]
         if {$previous ne "" && $kind ne "d" && $previous ne "d"} {
@@ -249,9 +284,10 @@ proc strip_length {items} {
         switch $kind {
             c {set length [expr {$length + $cont}]}
             g {set length [expr {$length + [lindex $item 2]}]}
-            d {set length [expr {$length + $diff_gap}]}
+            d {set length [expr {$length + [bare_width $items $i]}]}
         }
         set previous $kind
+        incr i
     }
     return $length
 }
@@ -597,6 +633,8 @@ set s3_y [expr {$s2_bottom + 0.46}]
 set n [strip n [centred $pair_items] $s3_y $pair_items]
 lassign $n pair_out pair_gl pair_tail pair_gr pair_outb
 set s3_bottom [expr {$s3_y + max($sa_n_w, $tap_h)}]
+# the out track passes closer to the pair than the outb track, so the tail contact stops short of it
+trim_contact n $pair_tail [expr {$s3_bottom - 0.57}] [expr {$s3_bottom - 0.07}]
 set s2_mid [expr {$s2_y + 0.15}]
 hwire m1 $pair_out $eq_out $s2_mid 0.16
 hwire m1 $eq_outb $pair_outb $s2_mid 0.16
@@ -619,6 +657,8 @@ set p [strip p [expr {$bl_x - 0.15}] $sp_y $sp_items]
 lassign $p sp_bl sp_gsl sp_out sp_gl sp_top sp_gr sp_outb sp_gsr sp_blb
 set sp_bottom [expr {$sp_y + max($sa_sample_w, $sa_p_w, $tap_h)}]
 set sp_via [expr {$sp_y + 0.15}]
+# likewise the head's drain contact stops short of the outb track
+trim_contact p $sp_top [expr {$sp_y + 0.07}] [expr {$sp_y + 0.17}]
 via1 $sp_bl $sp_via h
 via1 $sp_blb $sp_via h
 rect m1 [expr {$sp_bl - 0.15}] [expr {$sp_y - 0.1}] [expr {$sp_bl + 0.14}] [expr {$sp_via + 0.105}]
@@ -649,32 +689,41 @@ set outb_m2 [expr {$outb_x0 + 0.05}]
 via1 $out_m2 $out_y h
 via1 $outb_m2 $outb_y h
 
-set smp_y [expr {$sp_bottom + 0.22}]
+# the sampling gates join on poly, which leaves metal 1 to the head's drain and metal 2 to the tail
+set smp_y [expr {$sp_bottom + $endcap + 0.18 + 0.065}]
 poly_line $sp_gsl $sp_y $smp_y
 poly_line $sp_gsr $sp_y $smp_y
-polycont $sp_gsl $smp_y h
-polycont $sp_gsr $smp_y h
-hwire m1 $sp_gsl $sp_gsr $smp_y 0.16
-port_label SMP_N m1 [expr {($sp_gsl + $sp_gl) / 2.0}] $smp_y
+hwire poly $sp_gsl $sp_gsr $smp_y 0.13
+set smp_pad_y [expr {$smp_y + 0.2}]
+poly_line $sp_gsl $smp_y $smp_pad_y
+polycont $sp_gsl $smp_pad_y h
+m1_patch $sp_gsl $smp_pad_y h
+port_label SMP_N m1 $sp_gsl $smp_pad_y
 
-set head_items [list c [list g $sa_head_w $sa_head_l] c]
-set head_y [expr {$smp_y + 0.22}]
-set p [strip p [expr {$sp_top - 0.15}] $head_y $head_items]
-lassign $p head_top head_g head_vdd
-set head_bottom [expr {$head_y + max($sa_head_w, $tap_h)}]
+# head and tail pull-ups on one strip, the tail contact on the centre line
+set head_items [list c [list g $sa_tail_w $sa_tail_l] c [list g $sa_head_w $sa_head_l] c]
+set head_y [expr {$smp_y + 0.065 + 0.18 + $endcap}]
+set p [strip p [expr {$centre - 0.15}] $head_y $head_items]
+lassign $p head_tail tail_g head_vdd head_g head_top
+set head_bottom [expr {$head_y + max($sa_head_w, $sa_tail_w, $tap_h)}]
 set head_via [expr {$head_y + 0.15}]
-m1_patch $sp_top $sp_via h
-via1 $sp_top $sp_via h
-m1_patch $head_top $head_via h
-via1 $head_top $head_via h
-vwire m2 $sp_top $sp_via $head_via $m2_w
+poly_line $tail_g $smp_y $head_y
+m1_patch $head_tail $head_via h
+via1 $head_tail $head_via h
+vwire m2 $vss_x $tail_top $head_via $m2_w
+
+set top_y [expr {$sp_bottom + 0.22}]
+vwire m1 $sp_top [expr {$sp_y + 0.25}] $top_y 0.16
+# the jog has a mirror stub, to couple the head's drain to out and outb alike
+hwire m1 [expr {2 * $centre - $head_top}] $head_top $top_y 0.16
+vwire m1 $head_top $top_y $head_via 0.16
 
 set pwr_n_y [expr {$head_bottom + 0.27}]
-set pwr_n_pc [expr {$head_g - 0.085}]
+set pwr_n_pc [expr {$head_g + 0.085}]
 poly_line $head_g $head_y $pwr_n_y
 polycont $pwr_n_pc $pwr_n_y v
-hwire m1 [expr {$bl_x + 0.04}] $pwr_n_pc $pwr_n_y 0.16
-port_label PWR_N m1 [expr {$bl_x + 0.3}] $pwr_n_y
+rect m1 [expr {$pwr_n_pc - 0.08}] [expr {$pwr_n_y - 0.13}] [expr {$pwr_n_pc + 0.32}] [expr {$pwr_n_y + 0.13}]
+port_label PWR_N m1 [expr {$pwr_n_pc + 0.12}] $pwr_n_y
 
 set vdd_rail_2 [expr {$pwr_n_y + 0.415}]
 tie n 0.25 [expr {$cell_w - 0.25}] $vdd_rail_2
@@ -780,8 +829,9 @@ vwire m2 $spine_left $state_y $ln2_via $m2_w
 vwire m2 $spine_right $state_n_y $ln2_via $m2_w
 
 set ol_out_y [expr {$ln2_bottom + 0.30}]
-set ol_outb_y [expr {$ol_out_y + 0.40}]
-set ole_y [expr {$ol_outb_y + 0.48}]
+# the enable track runs between the two data tracks, to couple to both alike
+set ole_y [expr {$ol_out_y + 0.40}]
+set ol_outb_y [expr {$ole_y + 0.40}]
 set ol_out_pc [expr {$ln2_gout - 0.02}]
 set ol_outb_pc [expr {$ln2_goutb + 0.02}]
 poly_line $ln2_gout $ln2_y $ol_out_y
@@ -792,11 +842,12 @@ hwire m1 $out_m2 $ol_out_pc $ol_out_y 0.16
 hwire m1 $ol_outb_pc $outb_m2 $ol_outb_y 0.16
 via1 $out_m2 $ol_out_y h
 via1 $outb_m2 $ol_outb_y h
-vwire m2 $out_m2 $out_y $ol_out_y $m2_w
-vwire m2 $outb_m2 $outb_y $ol_outb_y $m2_w
+# out and outb run the same length, to load alike and couple to the tail and enable alike
+vwire m2 $out_m2 $out_y $ol_outb_y $m2_w
+vwire m2 $outb_m2 $out_y $ol_outb_y $m2_w
 
-set ole_l_pc [expr {$ln2_gel - 0.02}]
-set ole_r_pc [expr {$ln2_ger + 0.02}]
+set ole_l_pc [expr {$ln2_gel - 0.1}]
+set ole_r_pc [expr {$ln2_ger + 0.1}]
 poly_line $ln2_gel $ln2_y $ole_y
 poly_line $ln2_ger $ln2_y $ole_y
 polycont $ole_l_pc $ole_y h
@@ -804,7 +855,7 @@ polycont $ole_r_pc $ole_y h
 hwire m1 $ole_l_pc $ole_r_pc $ole_y 0.16
 port_label OLE m1 $centre $ole_y
 
-set periphery_bottom [expr {$ole_y + 0.3}]
+set periphery_bottom [expr {$ol_outb_y + 0.3}]
 vwire m2 $bl_x 0 $sp_via $m2_w
 vwire m2 $blb_x 0 $sp_via $m2_w
 vwire m3 $vss_x 0 $vss_rail_2 $m2_w

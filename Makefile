@@ -22,7 +22,8 @@ core: spice/lyssram_core.spice
 spice/lyssram_core.spice: scripts/core_spice.py
 	python3 $< $@
 
-benches: benches/access.sp benches/pattern.sp benches/read_current.sp benches/standby.sp benches/kickback.sp benches/energy.sp
+benches: benches/access.sp benches/pattern.sp benches/read_current.sp benches/standby.sp benches/kickback.sp benches/energy.sp \
+	benches/detector.sp
 
 benches/%.sp: scripts/benches.py
 	python3 $< $* $@

@@ -4,7 +4,10 @@ import sys
 
 WORDS = 16
 BITS = 16
-TRIM_CODE = 0
+TRIM_CODE = 1
+# sense-amplifier offset sigma assumed by the trim, the limit of the sa_offset row
+OFFSET_SIGMA_MV = 12
+SIGMAS = 6
 EDGE = 50e-12
 # the first edge leaves the core 5 ns to settle from power-up
 START = 5e-9
@@ -96,11 +99,12 @@ def sources(timeline, pins, supply):
     return lines
 
 
-def trim_ties(supply):
+def trim_ties(supply, code=None):
+    code = TRIM_CODE if code is None else code
     lines = ["* trim code held static"]
     for bit in range(2):
-        level = "vdd" if (TRIM_CODE >> bit) & 1 else "0"
-        lines.append(f"vsource_trim{bit} TRIM{bit}_SOURCE 0 pwl(0 0 1.5n {{{level}}})")
+        level = "vdd" if (code >> bit) & 1 else "0"
+        lines.append(f"vsource_trim{bit} TRIM{bit}_SOURCE 0 {{{level}}}")
         lines.append(f"xdrive_trim{bit} TRIM{bit} TRIM{bit}_SOURCE {supply} 0 sg13g2_buf_1")
     return lines
 
@@ -234,8 +238,25 @@ def pattern_deck():
     checks, totals = reads_checked(timeline, expected, first_read, "read")
     lines += checks
     lines.append(f".meas tran errors param='{' + '.join(totals)}'")
+    lines += write_release(timeline)
     lines += control(timeline.stop, "0.2n")
     return "\n".join(lines) + "\n"
+
+
+def write_release(timeline):
+    """Measures from WRI falling to PCHI_N falling after each full write, so the precharge follows the drivers."""
+    lines = []
+    gaps = []
+    for index, (edge, step) in enumerate(zip(timeline.edges, timeline.cycles)):
+        if step["kind"] != "write" or step["reset_at"] is not None:
+            continue
+        window = f"td={(edge + step['period'] / 2) * 1e9:.4f}n"
+        lines.append(f".meas tran wri_off{index} when v(xcore.WRI)='vdd/2' fall=1 {window}")
+        lines.append(f".meas tran pch_on{index} when v(xcore.PCHI_N)='vdd/2' fall=1 {window}")
+        lines.append(f".meas tran release{index} param='pch_on{index} - wri_off{index}'")
+        gaps.append(f"release{index}")
+    lines.append(f".meas tran write_release_ps param='1e12 * {nested('min', gaps)}'")
+    return lines
 
 
 def read_current_deck():
@@ -306,7 +327,7 @@ def enable_waves(timeline, delay=0.3e-9):
     return waves
 
 
-def kickback_deck():
+def kickback_deck(code=None):
     address = 5
     word = 0x6C93
     cycles = [cycle(), cycle("write", address, word), cycle("read", address), cycle()]
@@ -314,7 +335,7 @@ def kickback_deck():
     timeline.levels = enable_waves(timeline)
     pins = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
     lines = header("lyssram kickback onto the bitlines during regeneration", CORE_FILES)
-    lines += sources(timeline, pins, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += sources(timeline, pins, "VBENCH") + trim_ties("VBENCH", code) + output_loads("VBENCH")
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
 
     read_edge = timeline.edges[2]
@@ -342,6 +363,8 @@ def kickback_deck():
         splits.append(f"abs(latch{bit})")
     lines.append(f".meas tran kick_mv param='1000 * {nested('max', kicks)}'")
     lines.append(f".meas tran latch_split_mv param='1000 * {nested('min', splits)}'")
+    # the split the latch needs: six offset sigmas and the kickback
+    lines.append(f".meas tran split_margin_mv param='latch_split_mv - {SIGMAS * OFFSET_SIGMA_MV} - kick_mv'")
     lines.append(f".meas tran far_wl_v find v(xcore.WL{address}) when {at_pwr}")
     lines.append(".meas tran far_wl_mv param='1000 * far_wl_v'")
     lines.append(f".meas tran far_rwl_v find v(xcore.RWL) when {at_pwr}")
@@ -349,6 +372,45 @@ def kickback_deck():
     checks, totals = reads_checked(timeline, [(2, word)], 2, "read")
     lines += checks
     lines.append(f".meas tran errors param='{' + '.join(totals)}'")
+    lines += control(timeline.stop, "0.1n")
+    return "\n".join(lines) + "\n"
+
+
+def detector_deck():
+    cycles = [cycle(), cycle("read", 5), cycle()]
+    timeline = Timeline(cycles)
+    timeline.levels = enable_waves(timeline)
+    pins = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
+    lines = header("lyssram replica word line against the detector's trip point", CORE_FILES)
+    lines += sources(timeline, pins, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
+
+    # A second phase generator, held in a read, sees a slow ramp on its RWL input, so its
+    # detector inverter and seen latch trip at their static levels.
+    lines += [
+        "* trip points of the detector, on a copy held in a read",
+        "vprobe_enable PROBE_ENABLE_SOURCE 0 pwl(0 0 2n 0 2.05n {vdd})",
+        "xprobe_pch_n PROBE_PCH_N PROBE_ENABLE_SOURCE VBENCH 0 sg13g2_buf_1",
+        "xprobe_wlen PROBE_WLEN PROBE_ENABLE_SOURCE VBENCH 0 sg13g2_buf_1",
+        "xprobe_sense PROBE_SENSE PROBE_ENABLE_SOURCE VBENCH 0 sg13g2_buf_1",
+        "xprobe_wren PROBE_WREN 0 VBENCH 0 sg13g2_buf_1",
+        "xprobe_tap PROBE_TAP 0 VBENCH 0 sg13g2_buf_1",
+        "vprobe_rwl PROBE_RWL 0 pwl(0 0 3n 0 23n {vdd})",
+        "xprobe PROBE_PCH_N PROBE_WLEN PROBE_SENSE PROBE_WREN PROBE_RWL PROBE_TAP PROBE_DLY_IN PROBE_WLE PROBE_PCHI_N"
+        " PROBE_WRI PROBE_EQ PROBE_SMP_N PROBE_PWR PROBE_PWR_N PROBE_OLE VDD 0 lyssram_phase_gen",
+        "",
+    ]
+    read_edge = timeline.edges[1]
+    window = f"from={read_edge * 1e9:.4f}n to={(read_edge + 5e-9) * 1e9:.4f}n"
+    lines.append(f".meas tran rwl_peak_v max v(xcore.RWL) {window}")
+    lines.append(".meas tran trip_detector_v find v(PROBE_RWL) when v(xprobe.RWL_LOW)='vdd/2' fall=1 td=3n")
+    lines.append(".meas tran trip_seen_v find v(PROBE_RWL) when v(xprobe.SEEN)='vdd/2' rise=1 td=3n")
+    lines.append(".meas tran rwl_peak_mv param='1000 * rwl_peak_v'")
+    lines.append(".meas tran trip_mv param='1000 * max(trip_detector_v, trip_seen_v)'")
+    lines.append(".meas tran detector_margin_mv param='rwl_peak_mv - trip_mv'")
+    # a read that hangs never raises PWR
+    lines.append(f".meas tran t_power when v(xcore.PWR)='vdd/2' rise=1 td={read_edge * 1e9:.4f}n")
+    lines.append(f".meas tran power_ns param='(t_power - {read_edge:.4e}) * 1e9'")
     lines += control(timeline.stop, "0.1n")
     return "\n".join(lines) + "\n"
 
@@ -406,7 +468,7 @@ def control(stop, max_step):
 
 
 DECKS = {"access": access_deck, "pattern": pattern_deck, "read_current": read_current_deck,
-         "standby": standby_deck, "kickback": kickback_deck, "energy": energy_deck}
+         "standby": standby_deck, "kickback": kickback_deck, "energy": energy_deck, "detector": detector_deck}
 
 
 if __name__ == "__main__":

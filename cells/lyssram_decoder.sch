@@ -67,8 +67,8 @@ C {lab_pin.sym} 620 170 0 0 {name=l22 lab=LOW3,LOW2,LOW1,LOW0}
 C {lab_pin.sym} 620 200 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 230 0 0 {name=l24 lab=VSS}
 T {high predecode gated by WLE, A3 A2 into HIGH0 to HIGH3} 1160 -720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPHIGHE[3:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {alone closes the word line; wide, so the line closes faster than it opens} 1160 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPHIGHE[3:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {alone closes the word line; rises about as fast as the stack of three falls} 1160 -550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 -600 0 0 {name=l25 lab=WLE}
 C {lab_pin.sym} 1220 -630 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 1220 -600 0 0 {name=l27 lab=VDD}
@@ -85,39 +85,39 @@ C {lab_pin.sym} 1180 -200 0 0 {name=l33 lab=A2,A2_N,A2,A2_N}
 C {lab_pin.sym} 1220 -230 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 1220 -200 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 1220 -170 0 0 {name=l36 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNHIGHE[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack of three, WLE next to the output so its edge is fastest} 1160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNHIGHE[3:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of three, WLE next to the output so its edge is fastest; wide, so a 120 ps WLE pulse passes whole} 1160 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 0 0 0 {name=l37 lab=WLE}
 C {lab_pin.sym} 1220 -30 0 0 {name=l38 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
 C {lab_pin.sym} 1220 0 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1220 30 0 0 {name=l40 lab=HIGH_MID3,HIGH_MID2,HIGH_MID1,HIGH_MID0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNHIGHA[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MNHIGHA[3:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stack of three, same width} 1160 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 200 0 0 {name=l41 lab=A3,A3,A3_N,A3_N}
 C {lab_pin.sym} 1220 170 0 0 {name=l42 lab=HIGH_MID3,HIGH_MID2,HIGH_MID1,HIGH_MID0}
 C {lab_pin.sym} 1220 200 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1220 230 0 0 {name=l44 lab=HIGH_FOOT3,HIGH_FOOT2,HIGH_FOOT1,HIGH_FOOT0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNHIGHB[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNHIGHB[3:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stack of three, same width} 1160 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 400 0 0 {name=l45 lab=A2,A2_N,A2,A2_N}
 C {lab_pin.sym} 1220 370 0 0 {name=l46 lab=HIGH_FOOT3,HIGH_FOOT2,HIGH_FOOT1,HIGH_FOOT0}
 C {lab_pin.sym} 1220 400 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 430 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPHIGH[3:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {raises one predecode line into four row gates, wide for a sharp row edge} 1760 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MPHIGH[3:0] l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {raises one predecode line into four row gates; sized with MNHIGH so the line keeps the pulse width} 1760 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 -200 0 0 {name=l49 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
 C {lab_pin.sym} 1820 -230 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 1820 -200 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 1820 -170 0 0 {name=l52 lab=HIGH3,HIGH2,HIGH1,HIGH0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNHIGH[3:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {lowers the line when WLE falls; wide, on the closing path} 1760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNHIGH[3:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lowers the line when WLE falls} 1760 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 0 0 0 {name=l53 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
 C {lab_pin.sym} 1820 -30 0 0 {name=l54 lab=HIGH3,HIGH2,HIGH1,HIGH0}
 C {lab_pin.sym} 1820 0 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1820 30 0 0 {name=l56 lab=VSS}
 T {row gates} 2360 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPROWH[15:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {alone lifts ROW_N when the word line closes; wide, on the closing path} 2360 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPROWH[15:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {alone lifts ROW_N when the word line closes; as fast as the stacked pair falls} 2360 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 -400 0 0 {name=l57 lab=HIGH3,HIGH3,HIGH3,HIGH3,HIGH2,HIGH2,HIGH2,HIGH2,HIGH1,HIGH1,HIGH1,HIGH1,HIGH0,HIGH0,HIGH0,HIGH0}
 C {lab_pin.sym} 2420 -430 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 2420 -400 0 0 {name=l59 lab=VDD}
@@ -128,33 +128,33 @@ C {lab_pin.sym} 2380 -200 0 0 {name=l61 lab=LOW3,LOW2,LOW1,LOW0,LOW3,LOW2,LOW1,L
 C {lab_pin.sym} 2420 -230 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 2420 -200 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 2420 -170 0 0 {name=l64 lab=ROW_N15,ROW_N14,ROW_N13,ROW_N12,ROW_N11,ROW_N10,ROW_N9,ROW_N8,ROW_N7,ROW_N6,ROW_N5,ROW_N4,ROW_N3,ROW_N2,ROW_N1,ROW_N0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MNROWH[15:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MNROWH[15:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacked pair into the driver gate, HIGH next to the output; wide for a sharp word-line rise} 2360 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 0 0 0 {name=l65 lab=HIGH3,HIGH3,HIGH3,HIGH3,HIGH2,HIGH2,HIGH2,HIGH2,HIGH1,HIGH1,HIGH1,HIGH1,HIGH0,HIGH0,HIGH0,HIGH0}
 C {lab_pin.sym} 2420 -30 0 0 {name=l66 lab=ROW_N15,ROW_N14,ROW_N13,ROW_N12,ROW_N11,ROW_N10,ROW_N9,ROW_N8,ROW_N7,ROW_N6,ROW_N5,ROW_N4,ROW_N3,ROW_N2,ROW_N1,ROW_N0}
 C {lab_pin.sym} 2420 0 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 2420 30 0 0 {name=l68 lab=ROW_MID15,ROW_MID14,ROW_MID13,ROW_MID12,ROW_MID11,ROW_MID10,ROW_MID9,ROW_MID8,ROW_MID7,ROW_MID6,ROW_MID5,ROW_MID4,ROW_MID3,ROW_MID2,ROW_MID1,ROW_MID0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MNROWL[15:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MNROWL[15:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stacked pair, same width} 2360 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 200 0 0 {name=l69 lab=LOW3,LOW2,LOW1,LOW0,LOW3,LOW2,LOW1,LOW0,LOW3,LOW2,LOW1,LOW0,LOW3,LOW2,LOW1,LOW0}
 C {lab_pin.sym} 2420 170 0 0 {name=l70 lab=ROW_MID15,ROW_MID14,ROW_MID13,ROW_MID12,ROW_MID11,ROW_MID10,ROW_MID9,ROW_MID8,ROW_MID7,ROW_MID6,ROW_MID5,ROW_MID4,ROW_MID3,ROW_MID2,ROW_MID1,ROW_MID0}
 C {lab_pin.sym} 2420 200 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2420 230 0 0 {name=l72 lab=VSS}
 T {word-line drivers} 2960 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=MPDRV[15:0] l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {word line of about 16 fF up in about 50 ps, so a short read pulse reaches VDD} 2960 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=MPDRV[15:0] l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide, so the word line reaches VDD within a read pulse of 130 ps, even with the slow PMOS at fs and 105 C} 2960 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 -200 0 0 {name=l73 lab=ROW_N15,ROW_N14,ROW_N13,ROW_N12,ROW_N11,ROW_N10,ROW_N9,ROW_N8,ROW_N7,ROW_N6,ROW_N5,ROW_N4,ROW_N3,ROW_N2,ROW_N1,ROW_N0}
 C {lab_pin.sym} 3020 -230 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 3020 -200 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 3020 -170 0 0 {name=l76 lab=WL15,WL14,WL13,WL12,WL11,WL10,WL9,WL8,WL7,WL6,WL5,WL4,WL3,WL2,WL1,WL0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MNDRV[15:0] l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {word line down in about 40 ps, closes the read window sharply} 2960 50 0 0 0.2 0.2 {}
+T {word line down in about 40 ps} 2960 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 0 0 0 {name=l77 lab=ROW_N15,ROW_N14,ROW_N13,ROW_N12,ROW_N11,ROW_N10,ROW_N9,ROW_N8,ROW_N7,ROW_N6,ROW_N5,ROW_N4,ROW_N3,ROW_N2,ROW_N1,ROW_N0}
 C {lab_pin.sym} 3020 -30 0 0 {name=l78 lab=WL15,WL14,WL13,WL12,WL11,WL10,WL9,WL8,WL7,WL6,WL5,WL4,WL3,WL2,WL1,WL0}
 C {lab_pin.sym} 3020 0 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 3020 30 0 0 {name=l80 lab=VSS}
 T {replica path, the same gates with the address inputs held active} 1160 680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPREPE l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPREPE l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of MPHIGHE} 1160 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 800 0 0 {name=l81 lab=WLE}
 C {lab_pin.sym} 1220 770 0 0 {name=l82 lab=VDD}
@@ -172,37 +172,37 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1220 1170 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 1220 1200 0 0 {name=l91 lab=VDD}
 C {lab_pin.sym} 1220 1230 0 0 {name=l92 lab=REPLICA_HIGH_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MNREPE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MNREPE l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNHIGHE} 1160 1450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 1400 0 0 {name=l93 lab=WLE}
 C {lab_pin.sym} 1220 1370 0 0 {name=l94 lab=REPLICA_HIGH_N}
 C {lab_pin.sym} 1220 1400 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1220 1430 0 0 {name=l96 lab=REPLICA_HIGH_MID}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MNREPA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MNREPA l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNHIGHA, held on} 1160 1650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 1600 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 1220 1570 0 0 {name=l98 lab=REPLICA_HIGH_MID}
 C {lab_pin.sym} 1220 1600 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1220 1630 0 0 {name=l100 lab=REPLICA_HIGH_FOOT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MNREPB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MNREPB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNHIGHB, held on} 1160 1850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 1800 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1220 1770 0 0 {name=l102 lab=REPLICA_HIGH_FOOT}
 C {lab_pin.sym} 1220 1800 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 1220 1830 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MPREP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MPREP l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of MPHIGH} 1760 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 1200 0 0 {name=l105 lab=REPLICA_HIGH_N}
 C {lab_pin.sym} 1820 1170 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 1820 1200 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 1820 1230 0 0 {name=l108 lab=REPLICA_HIGH}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MNREP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MNREP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNHIGH} 1760 1450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 1400 0 0 {name=l109 lab=REPLICA_HIGH_N}
 C {lab_pin.sym} 1820 1370 0 0 {name=l110 lab=REPLICA_HIGH}
 C {lab_pin.sym} 1820 1400 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 1820 1430 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPREPROWH l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPREPROWH l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of MPROWH} 2360 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 1000 0 0 {name=l113 lab=REPLICA_HIGH}
 C {lab_pin.sym} 2420 970 0 0 {name=l114 lab=VDD}
@@ -214,19 +214,19 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 2420 1170 0 0 {name=l118 lab=VDD}
 C {lab_pin.sym} 2420 1200 0 0 {name=l119 lab=VDD}
 C {lab_pin.sym} 2420 1230 0 0 {name=l120 lab=REPLICA_ROW_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MNREPROWH l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MNREPROWH l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNROWH} 2360 1450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 1400 0 0 {name=l121 lab=REPLICA_HIGH}
 C {lab_pin.sym} 2420 1370 0 0 {name=l122 lab=REPLICA_ROW_N}
 C {lab_pin.sym} 2420 1400 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 2420 1430 0 0 {name=l124 lab=REPLICA_ROW_MID}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MNREPROWL l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MNREPROWL l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNROWL, held on} 2360 1650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 1600 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 2420 1570 0 0 {name=l126 lab=REPLICA_ROW_MID}
 C {lab_pin.sym} 2420 1600 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2420 1630 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1200 0 0 {name=MPREPDRV l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1200 0 0 {name=MPREPDRV l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of MPDRV} 2960 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 1200 0 0 {name=l129 lab=REPLICA_ROW_N}
 C {lab_pin.sym} 3020 1170 0 0 {name=l130 lab=VDD}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 3020 1370 0 0 {name=l134 lab=RWL}
 C {lab_pin.sym} 3020 1400 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 3020 1430 0 0 {name=l136 lab=VSS}
 T {three idle row gates on REPLICA_HIGH, so it carries the load of a real predecode line} 2360 1880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2000 0 0 {name=MPIDLEH[2:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2000 0 0 {name=MPIDLEH[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of MPROWH} 2360 2050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 2000 0 0 {name=l137 lab=REPLICA_HIGH}
 C {lab_pin.sym} 2420 1970 0 0 {name=l138 lab=VDD}
@@ -251,13 +251,13 @@ C {lab_pin.sym} 2380 2200 0 0 {name=l141 lab=VSS}
 C {lab_pin.sym} 2420 2170 0 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 2420 2200 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 2420 2230 0 0 {name=l144 lab=IDLE_ROW_N2,IDLE_ROW_N1,IDLE_ROW_N0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=MNIDLEH[2:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=MNIDLEH[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNROWH} 2360 2450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 2400 0 0 {name=l145 lab=REPLICA_HIGH}
 C {lab_pin.sym} 2420 2370 0 0 {name=l146 lab=IDLE_ROW_N2,IDLE_ROW_N1,IDLE_ROW_N0}
 C {lab_pin.sym} 2420 2400 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 2420 2430 0 0 {name=l148 lab=IDLE_MID2,IDLE_MID1,IDLE_MID0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2600 0 0 {name=MNIDLEL[2:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2600 0 0 {name=MNIDLEL[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MNROWL, held off} 2360 2650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 2600 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 2420 2570 0 0 {name=l150 lab=IDLE_MID2,IDLE_MID1,IDLE_MID0}

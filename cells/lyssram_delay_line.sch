@@ -10,62 +10,20 @@ C {ipin.sym} -400 -240 0 0 {name=p3 lab=TRIM1}
 C {opin.sym} -400 -210 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=VSS}
-T {fixed chain, four inverters} 0 -100 0 0 0.3 0.3 {}
-T {minimum; the first pair 0.16 um long to place code 00 at the shortest window that still lifts the replica word line through the detector} 0 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPC1 l=0.16u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=sMPC1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=gMPC1 lab=IN}
-C {lab_pin.sym} 20 30 0 0 {name=dMPC1 lab=CHAIN1}
-C {lab_pin.sym} 20 0 0 0 {name=bMPC1 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNC1 l=0.16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=dMNC1 lab=CHAIN1}
-C {lab_pin.sym} -20 200 0 0 {name=gMNC1 lab=IN}
-C {lab_pin.sym} 20 230 0 0 {name=sMNC1 lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=bMNC1 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=sMPC2 lab=VDD}
-C {lab_pin.sym} 180 0 0 0 {name=gMPC2 lab=CHAIN1}
-C {lab_pin.sym} 220 30 0 0 {name=dMPC2 lab=CHAIN2}
-C {lab_pin.sym} 220 0 0 0 {name=bMPC2 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNC2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 0 {name=dMNC2 lab=CHAIN2}
-C {lab_pin.sym} 180 200 0 0 {name=gMNC2 lab=CHAIN1}
-C {lab_pin.sym} 220 230 0 0 {name=sMNC2 lab=VSS}
-C {lab_pin.sym} 220 200 0 0 {name=bMNC2 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPC3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=sMPC3 lab=VDD}
-C {lab_pin.sym} 380 0 0 0 {name=gMPC3 lab=CHAIN2}
-C {lab_pin.sym} 420 30 0 0 {name=dMPC3 lab=CHAIN3}
-C {lab_pin.sym} 420 0 0 0 {name=bMPC3 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNC3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=dMNC3 lab=CHAIN3}
-C {lab_pin.sym} 380 200 0 0 {name=gMNC3 lab=CHAIN2}
-C {lab_pin.sym} 420 230 0 0 {name=sMNC3 lab=VSS}
-C {lab_pin.sym} 420 200 0 0 {name=bMNC3 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=sMPC4 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=gMPC4 lab=CHAIN3}
-C {lab_pin.sym} 620 30 0 0 {name=dMPC4 lab=CHAIN4}
-C {lab_pin.sym} 620 0 0 0 {name=bMPC4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNC4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 0 {name=dMNC4 lab=CHAIN4}
-C {lab_pin.sym} 580 200 0 0 {name=gMNC4 lab=CHAIN3}
-C {lab_pin.sym} 620 230 0 0 {name=sMNC4 lab=VSS}
-C {lab_pin.sym} 620 200 0 0 {name=bMNC4 lab=VSS}
 T {trim stage: its falling output carries the switched loads} 0 400 0 0 0.3 0.3 {}
 T {NMOS 0.3 um, so a load unit adds about 14 ps at tt and 12 ps at ff_hot} 0 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=sMPA lab=VDD}
-C {lab_pin.sym} -20 500 0 0 {name=gMPA lab=CHAIN4}
+C {lab_pin.sym} -20 500 0 0 {name=gMPA lab=IN}
 C {lab_pin.sym} 20 530 0 0 {name=dMPA lab=SLOW}
 C {lab_pin.sym} 20 500 0 0 {name=bMPA lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MNA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=dMNA lab=SLOW}
-C {lab_pin.sym} -20 700 0 0 {name=gMNA lab=CHAIN4}
+C {lab_pin.sym} -20 700 0 0 {name=gMNA lab=IN}
 C {lab_pin.sym} 20 730 0 0 {name=sMNA lab=VSS}
 C {lab_pin.sym} 20 700 0 0 {name=bMNA lab=VSS}
-T {one fixed unit, the shortest window} 300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MCF l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two fixed units, so code 00 still lifts the word line to VDD at tt} 300 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MCF l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 670 0 0 {name=dMCF lab=VSS}
 C {lab_pin.sym} 280 700 0 0 {name=gMCF lab=SLOW}
 C {lab_pin.sym} 320 730 0 0 {name=sMCF lab=VSS}
@@ -98,8 +56,8 @@ C {lab_pin.sym} 1080 700 0 0 {name=gMCL1B lab=LOAD1}
 C {lab_pin.sym} 1120 730 0 0 {name=sMCL1B lab=VSS}
 C {lab_pin.sym} 1120 700 0 0 {name=bMCL1B lab=VSS}
 T {output inverter} 1400 400 0 0 0.3 0.3 {}
-T {drives the sample-done set stack and the WLE driver, about 7 fF} 1400 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MPO l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the sample-done set stack and the WLE driver, about 8 fF; PMOS wide because its rise ends the window} 1400 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MPO l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 0 {name=sMPO lab=VDD}
 C {lab_pin.sym} 1380 500 0 0 {name=gMPO lab=SLOW}
 C {lab_pin.sym} 1420 530 0 0 {name=dMPO lab=OUT}

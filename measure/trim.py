@@ -11,9 +11,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CODES = range(4)
 COLUMNS = 16
 
-# The split at sf_cold, the worst corner, came to 0.81 of the split at tt for the held
-# code (kickback bench), so the split asked for at tt is the split asked for there over 0.8.
-CORNER_RATIO = 0.8
+# The split at fs_hot, the worst corner, came to 0.77 of the split at tt for the held code
+# (kickback bench), so the split asked for at tt is the one asked for there over 0.75.
+CORNER_RATIO = 0.75
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
 
@@ -52,11 +52,11 @@ def column_figures(figures):
     return min(splits), max(kicks)
 
 
-def required_split(kick_mv, sigma_mv, sigmas):
-    return (sigmas * sigma_mv + kick_mv) / CORNER_RATIO
+def required_split(kick_mv, sigma_mv, sigmas, ratio=CORNER_RATIO):
+    return (sigmas * sigma_mv + kick_mv) / ratio
 
 
-def choose(splits, kicks, sigma_mv, sigmas):
+def choose(splits, kicks, sigma_mv, sigmas, ratio=CORNER_RATIO):
     """Shortest code with a shorter and a longer neighbour whose split meets the requirement.
 
     Each code must add split, or the codes are not a trim. Returns the code and its margin
@@ -67,7 +67,7 @@ def choose(splits, kicks, sigma_mv, sigmas):
     if any(later <= earlier for earlier, later in zip(splits, splits[1:])):
         return None, None
     for code in CODES[1:-1]:
-        margin = splits[code] - required_split(kicks[code], sigma_mv, sigmas)
+        margin = splits[code] - required_split(kicks[code], sigma_mv, sigmas, ratio)
         if margin >= 0:
             return code, margin
     return None, None

@@ -164,3 +164,84 @@ same kind of case before it was taken.
        latch (SEEN) holds the end of the sample until RWL has been seen high, so a late
        replica cannot end the sample before the word line opened.
      - kickback bench (latch_split_mv, split at PWR), energy bench, read_current bench
+
+Review of the first build
+-------------------------
+
+The first build, which read and wrote at five corners on the schematic, was reviewed before
+the column slice was drawn. Each finding was shown by its shortest bench at the corner named
+and fixed at the cause. No limit of the specification was eased for any of them. The runs
+named below are ``signoff sim`` runs of single benches. Unless a run says otherwise, those of
+V1, V2 and V6 used the schematic column with estimated wire loads (8 fF on each bitline,
+0.5 fF on each latch node); those of V3 to V5 used the drawn slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The offset bench referred the offset to the split at PWR, which already held what
+       the sense amplifier did to its own bitlines. Referred to a charge step onto one
+       bitline of the column's own precharged and equalized pair, the first build gave
+       11.45 mV sigma over 40 seeds at tt (worst -33.3 mV). The floating tail rose 110 to
+       119 mV during the sample, and the drift the sense amplifier put on its bitlines had a
+       correlation of -0.94 with the offset.
+     - high
+     - A minimum PMOS (0.15/0.13 um) holds the tail at VDD while SMP_N is low, so the pair
+       draws no charge from the bitlines. The offset is 8.53 mV sigma over 40 seeds at tt
+       (worst -24.6 mV), with the 0.5 um pass gates of V2. The tail hold costs about 35 fJ
+       a read and 35 ps of resolution.
+     - offset bench, sa_offset row (40 seeds, tt)
+   * - V2
+     - The pass-gate width was left at 1.0 um although 0.5 um saved energy in a trial.
+     - medium
+     - Settled at 0.5 um with V1's referral: 8.53 mV sigma against 8.81 mV at 1.0 um over the
+       same 40 seeds, and 1262.5 against 1311.3 fJ a read (energy bench, tt). The pattern
+       bench read back with 0 errors at all five corners on the 0.5 um gates, and the slice
+       is drawn with them.
+     - pattern bench (function rows, every corner), sa_offset row
+   * - V3
+     - Code 00 was both the chosen code and the shortest window, and the word line peaked
+       at 80 to 88% of VDD, so the window was set by a runt pulse. The decoder's rising path
+       was slower than its falling path, which shrank the pulse by about 65 ps; at fs_hot the
+       word line reached 72% of VDD and the split 57 mV.
+     - high
+     - The decoder stages and the WLE driver were widened and balanced, so the word line
+       reaches VDD at every corner; it opens 200 ps and closes 246 ps after WLE at tt
+       (decoder bench). The delay line lost its fixed inverter chain and gained two fixed load
+       units, so that code 01 and the longer codes clear the shortest pulse that the decoder passes (about 110 ps at tt and
+       140 ps at fs_hot). The trim search chooses code 01, which has a neighbour on each
+       side. The latch split at code 01 is 255 mV at tt, not the plan's 100 mV; getting
+       there with a full-height window needs a cell read current about half the present
+       one, and the bitcell was left as drawn.
+     - trim bench (trim_code row, tt), detector bench (detector_margin row, every corner),
+       kickback bench (kickback row, every corner)
+   * - V4
+     - OLE opens two gates after PWR, while OUT and OUTB are still near VDD, so both stacks
+       of the output latch conduct against its keeper on a repeated read.
+     - medium
+     - No circuit change was needed. With the same value read twice and one column
+       imbalanced by about 30 mV against its read, Q moved 0.24 mV at ss_cold and 0.37 mV at
+       ff_hot on the schematic column, and 17.8 and 24.9 mV on the drawn slice. With OLE
+       forced to open with PWR, the latch's inner node dipped 159 mV at ss_cold and Q moved
+       1.6 mV.
+     - q_hold bench, q_hold_glitch row (ss_cold and ff_hot)
+   * - V5
+     - On a write WRI and PCHI_N fell together, so the precharge fought the write driver.
+     - low
+     - The precharge turn-on stack waits for WRI to be low. The precharge comes on 637 to
+       1638 ps after WRI falls over the five corners.
+     - pattern bench, write_release row (every corner)
+   * - V6
+     - The output latch's previous decision moves the offset.
+     - low
+     - Each seed of the offset bench is measured after a previous 0 and after a previous 1,
+       and the row takes their mean. The shift between the two is 1.31 mV on average (0.61
+       to 1.70 mV over 40 seeds at tt), so a single read carries a bias of about 0.66 mV
+       from the previous decision. It fails no row.
+     - offset bench (memory_mv printed with every seed)

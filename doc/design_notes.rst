@@ -212,3 +212,41 @@ A false comment in the planted layout fault
    in the kit. The header now says what the slip does: the two tracks sit 0.40 um apart by
    metal-1 line and space alone, and the 0.30 um poly contact pads under them come 0.10 um
    apart, against the 0.18 um of Gat.b.
+
+Closing the corners
+-------------------
+
+Runt word line
+   With the first decoder the rising path was slower than the falling path, so each WLE
+   pulse lost about 65 ps in the decoder. The word line peaked at 85% of VDD at tt and 72% at
+   fs_hot, where the slow PMOS made it worse, and the fs_hot split was 57 mV. The decoder and
+   the WLE driver were widened and balanced until the word line reached VDD at every corner.
+
+Narrow pulses swallowed by the decoder
+   The decoder passes no WLE pulse shorter than about 110 ps at tt and 140 ps at fs_hot (a
+   103 ps pulse gave a word line of 0.02 V at tt, a 136 ps pulse 0.76 V at fs_hot). This sets
+   the shortest full-height window. Two fixed load units in the delay line put code 01 above
+   it at every corner. Code 00 at fs_hot still splits only 14 mV, reads 8 bits wrong and holds
+   the sample until the falling clock edge, so the trim cannot shorten the window from the
+   held code at that corner.
+
+Split above the plan
+   With the present cell current, a full-height window of about 130 ps splits the latch by
+   247 mV at tt, against the plan's 100 mV, and the code steps are 40 to 75 mV apart. A split
+   near 100 mV needs a cell read current about half the present one (a weaker access device),
+   which would also lower the read current of the macro. The bitcell was left as drawn.
+
+Offset bench memory quantized
+   With 11 bisection trials over 2 fF either way, the shift between the two previous
+   decisions came in steps of 0.107 mV, and one seed read -0.47 mV. The bisection now runs 14
+   trials and then 10 more around the first answer, about 0.03 mV apart.
+
+q_hold stalled at ss_cold
+   The q_hold bench stopped with "timestep too small" at 3.56 ns in the bench buffer of AQ0,
+   with a 0.1 ns maximum step. It runs with a 0.05 ns step, and a 1 ps print step gives the
+   same figure.
+
+q_hold read a drawn column as zero
+   The bench first measured its reference split on drawn column 2, whose inner nets do not keep
+   their schematic names, and the measure read 0 without an error. The split is now measured on
+   column 0 alone, which the bench builds from the schematic with its imbalance.

@@ -42,19 +42,21 @@ cq q 0 5f
 
 * input: a falling edge coupled onto one bitline, as a cell pulls it during the word line
 * the coupling is far below any kit capacitor, so it is a plain capacitor that the bisection alters
-vinject inject_in 0 pwl(0 {vdd} 1.35n {vdd} 1.4n 0)
+vinject inject_in 0 pwl(0 {vdd} 4.35n {vdd} 4.4n 0)
 xbinject inject inject_in vdd 0 sg13g2_buf_1
 cinjtrue inject bl 0
 cinjcomp inject blb 0
 
 * phases through kit buffers, with the rest of each line
-veq eq_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-vsmp smp_in 0 pwl(0 {vdd} 1.1n {vdd} 1.15n 0 1.5n 0 1.55n {vdd})
-vpch pch_in 0 pwl(0 0 1.25n 0 1.3n {vdd})
+* EQ is held 4 ns, about the low half of a 10 ns clock less the controller's delays, as in the
+* macro; at ss and -40 C the equalizer leaves 67 mV between the latch nodes after 1 ns
+veq eq_in 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)
+vsmp smp_in 0 pwl(0 {vdd} 4.1n {vdd} 4.15n 0 4.5n 0 4.55n {vdd})
+vpch pch_in 0 pwl(0 0 4.25n 0 4.3n {vdd})
 vwri wri_in 0 0
-vpwr pwr_in 0 pwl(0 0 1.65n 0 1.7n {vdd})
-vpwrn pwrn_in 0 pwl(0 {vdd} 1.65n {vdd} 1.7n 0)
-vole ole_in 0 pwl(0 0 1.85n 0 1.9n {vdd})
+vpwr pwr_in 0 pwl(0 0 4.65n 0 4.7n {vdd})
+vpwrn pwrn_in 0 pwl(0 {vdd} 4.65n {vdd} 4.7n 0)
+vole ole_in 0 pwl(0 0 4.85n 0 4.9n {vdd})
 xbeq equalize eq_in vdd 0 sg13g2_buf_1
 xbsmp smp_n smp_in vdd 0 sg13g2_buf_2
 xbpch pchi_n pch_in vdd 0 sg13g2_buf_2
@@ -109,7 +111,7 @@ while state lt 2
       alter cinjtrue = $&mirror
       alter cinjcomp = 0
     end
-    tran 10p 2.5n 0 10p
+    tran 10p 5.5n 0 10p
     let split = v(bl) - v(blb)
     meas tran split_end find split when v(smp_n)=$&half rise=1
 
@@ -172,7 +174,7 @@ else
   alter cinjtrue = $&mirror
   alter cinjcomp = 0
 end
-tran 5p 3.5n 0 5p
+tran 5p 6.5n 0 5p
 let separation = abs(v(out) - v(outb))
 meas tran resolved trig v(pwr) val=$&half rise=1 targ separation val=$&level rise=1
 meas tran q_delay trig v(ole) val=$&half rise=1 targ v(q) val=$&half rise=1

@@ -250,3 +250,15 @@ q_hold read a drawn column as zero
    The bench first measured its reference split on drawn column 2, whose inner nets do not keep
    their schematic names, and the measure read 0 without an error. The split is now measured on
    column 0 alone, which the bench builds from the schematic with its imbalance.
+
+Offset bench equalized for 1 ns only
+   At the crossings the offset bench failed at ss_cold and at ss with bcs passives: after a
+   previous 1 the flip point moved more than the second search's range of about 5 mV. The
+   bench held EQ for 1 ns, after which the 0.2 um equalizer had left 67 mV between the latch
+   nodes at ss_cold, 1.08 V and -40 C (5 uV at tt). The pass gates then drew unequal charge
+   from the bitlines and the sampled split was 23 mV with no input. In the macro EQ is held
+   for the low half of the clock, about 5 ns at a 10 ns cycle, so the bench now holds it
+   4 ns. With 4 ns the equalizer leaves 0.4 mV at ss_cold, the bench finds no offset there on
+   nominal devices and a shift of 1.78 mV between the two previous decisions. The tail hold is
+   slow at ss_cold as well: the tail is at 0.68 V when the precharge lets go and at 1.10 V at
+   the end of the sample, and the drift it puts on the bitlines is 1.05 mV.

@@ -46,7 +46,7 @@ Pins
 | WE | in | write enable, sampled with CS |
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
-| TRIM[1:0] | in | static sense-timing trim; 00 is the code chosen at typical |
+| TRIM[1:0] | in | static sense-timing trim; 01 is the code chosen at typical and held at every corner |
 | Q[15:0] | out | read data, held until the next read |
 | VDD | supply | core, 1.08 V to 1.32 V |
 | VDDC | supply | controller |
@@ -95,26 +95,25 @@ largest at ff_hot.
 
 The energy bench (a `signoff sim` run, not part of CI) feeds each block group of the core from
 its own supply and averages two reads of a checkerboard at tt, 1.2 V and 27 C, with trim code
-00. Each read flips all 16 outputs.
+01 and the extracted slice in every column. Each read flips all 16 outputs. The figures below
+are from its run on this change.
 
 | block group | energy a read |
 |---|---|
-| columns: bitcells, precharge, write drivers, sense amplifiers, output latches and Q loads | 513 fJ |
-| timing: phase generator, delay line and the seven phase lines | 608 fJ |
-| rows: decoder, word line and replica word line | 109 fJ |
+| columns: bitcells, precharge, write drivers, sense amplifiers, output latches and Q loads | 680 fJ |
+| timing: phase generator, delay line and the seven phase lines | 656 fJ |
+| rows: decoder, word line and replica word line | 258 fJ |
 | core input buffers | 47 fJ |
-| total | 1277 fJ |
+| total | 1641 fJ |
 
-At 10 MHz this is 10.6 uA before leakage, against the 10 uA of the read_current row. All these
-figures are from the schematic. By the C V^2 of their loads, the seven phase lines (EQ, SMP_N,
-PWR, PWR_N, OLE, PCHI_N and WLE, with their wire estimates) account for about 320 fJ of the
-timing group, and the phase logic for the rest. Restoring a 0.23 V split on 16 bitline pairs of
-about 28 fF accounts for about 125 fJ of the columns by the same reckoning. A one-column deck
-at tt with ideal phase edges, run while the sense amplifier was designed and not kept in the
-project, measured 9 fJ for the sense amplifier, 7 fJ for lifting the latch nodes to VDD through
-the precharge, and 7 to 17 fJ for the output latch with its Q load, depending on the edge. The
-first cut, whose word line stayed open 0.5 ns, drew 1453 fJ a read, 747 fJ of it in the columns
-(energy bench, tt).
+The previous build, on the schematic column with estimated wire loads, trim code 00 and a
+word line that peaked at 80 to 88% of VDD, drew 1277 fJ a read. Three changes account for the
+rise. The decoder was widened so that the word line reaches VDD at every corner (rows, 109 to
+258 fJ). The extracted slice carries 85.7 fF of wiring, against the 17 fF of the old
+estimates. The tail hold of the sense amplifier adds about 35 fJ, and the 0.5 um pass gates
+save about 49 fJ. The read_current row is therefore further from its limit than before, and
+the next lever is a cell read current about half the present one, which would let a
+full-height window split the bitlines by about 100 mV in place of 255 mV.
 
 ### Run times
 
@@ -134,11 +133,68 @@ On the loaded machine the access, read_current and standby benches miss their bu
 the pattern bench misses its 30 minutes at ss_cold and sf_cold. The pattern bench has its own
 limit of 45 minutes. The whole CI run meets the 60 minute limit but not the aim of 30 minutes.
 
+Column slice
+------------
+
+![the column slice, drawn on its side](doc/lyssram_column.png)
+
+`layout/lyssram_column.tcl` draws lyssram_column in Magic under the kit's ordinary logic
+rules: 16 bitcells, the precharge with its equalizer, the write driver, the sense amplifier and
+the output latch. The picture shows it on its side, bitcells on the left. The sense-amplifier
+pair is mirrored about its centre line, BL and BLB and OUT and OUTB carry equal wiring (13.24
+and 13.27 fF, 3.95 and 3.96 fF), every port is labelled on metal in the top cell, and the wells
+and the substrate are tied inside. `make layout` writes the GDS into `build/layout/`, and
+`make picture` redraws the picture. The slice is 2.80 um by 76.6 um, 214.45 um2 (slice_area).
+
+`signoff run` checks the slice in the kit's KLayout DRC and in netgen LVS, and extracts its
+capacitance (85.7 fF of wiring). That extraction is what every row with cell lyssram_column
+simulates, inside the schematic macro. A second configuration, `signoff/lyssram_slice.toml`,
+holds one row on the slice alone: a one written into word 0 and a zero into word 15, both read
+back, with every input driven through kit buffers and Q read into a kit flop.
+
+Two of the kit's rules are also measured by the project's own script, `measure/layout_rules.py`,
+in `make test`, with the numbers given in the specification. The largest distance from an N+ area
+outside a well to a substrate tie (LU.b, at most 20 um) is 4.21 um, and no line beside a wide
+Metal1 to Metal5 or TopMetal2 line is closer than the wide-line spacing.
+
+Trim code
+---------
+
+The trim search (`measure/trim.py`, the trim bench) runs each code at tt on the macro and reads
+the split at the latch nodes at the end of the sample and the kickback. It chooses the shortest
+code that has a neighbour on each side and whose split at tt is at least six offset sigmas
+(6 x 12 mV, the limit of sa_offset) plus the kickback, divided by 0.75. The 0.75 is the ratio
+of the split at fs_hot, the corner with the smallest split, to the split at tt (0.77), rounded
+down. Every macro bench holds the chosen code, and the trim_code row fails if the search and
+the benches disagree.
+
+| code | latch split at tt | kickback at tt |
+|---|---|---|
+| 00 | 178 mV | 11.0 mV |
+| 01, chosen | 255 mV | 10.1 mV |
+| 10 | 300 mV | 9.7 mV |
+| 11 | 337 mV | 9.4 mV |
+
+The figures are from the trim bench at tt on this change, where code 01 leaves a margin of
+146 mV over the rule. In a hand run of the trim deck at fs_hot, which is not kept, code 00 split
+only 14 mV, because the decoder swallows word-line pulses shorter than about 140 ps there, so
+the window cannot be shortened from the held code at that corner.
+
+Crossings
+---------
+
+`make crossings` runs the shortest bench of each block once at the crossings of the
+specification's ranges that the five corners leave out: ss at 1.08 V and 105 C, ff at 1.32 V
+and -40 C, ff at 1.08 V at both temperature ends, fs at 1.08 V and -40 C, sf and fs at 1.32 V,
+and the passives against the transistors (res and cap wcs with ff devices at 105 C, bcs with ss
+devices at -40 C). `crossings/record.md` keeps every figure that the runs printed, failures
+too. It is run outside CI.
+
 Getting started
 ---------------
 
-The build needs ngspice 45, xschem, Yosys, Icarus Verilog, the IHP SG13G2 PDK under
-`PDK_ROOT` and the `signoff` command, which is the sign-off tool of the project. Only a run
+The build needs ngspice 45, xschem, Magic, netgen, KLayout, Yosys, Icarus Verilog, the IHP
+SG13G2 PDK under `PDK_ROOT` and the `signoff` command, which is the sign-off tool of the project. Only a run
 whose last line reads SIGNOFF PASS is signed off. `SIGNOFF OPEN` means that every failure is on
 the pending list below.
 

@@ -152,12 +152,12 @@ while state lt 2
   end
   let offsets[state] = gain * (low + high) / 2
   let centre = (low + high) / 2
-  let low = centre - 0.1f
-  let high = centre + 0.1f
+  let low = centre - 0.3f
+  let high = centre + 0.3f
   let trials = 10
   let state = state + 1
 end
-if abs(offsets[1] - offsets[0]) ge 0.09f * gain
+if abs(offsets[1] - offsets[0]) ge 0.29f * gain
   echo error: the second search met the edge of its range
   quit 1
 end

@@ -262,3 +262,11 @@ Offset bench equalized for 1 ns only
    nominal devices and a shift of 1.78 mV between the two previous decisions. The tail hold is
    slow at ss_cold as well: the tail is at 0.68 V when the precharge lets go and at 1.10 V at
    the end of the sample, and the drift it puts on the bitlines is 1.05 mV.
+
+Memory of the last decision at ss, 1.08 V and 105 C
+   With EQ held as in the macro, the offset bench still failed at ss, 1.08 V and 105 C (a
+   crossing): the equalizer left nothing between the latch nodes, but the flip point after a
+   previous 1 lay more than 0.1 fF of coupling (about 4.6 mV) from the flip point after a
+   previous 0. The second search now spans 0.3 fF either side of the first answer. It measures a
+   shift of 5.28 mV there, against 1.3 mV at tt, so a single read at that crossing carries a
+   bias of about 2.6 mV from the previous decision. The latch resolves in 741 ps there.

@@ -193,15 +193,15 @@ V1, V2 and V6 used the schematic column with estimated wire loads (8 fF on each 
        correlation of -0.94 with the offset.
      - high
      - A minimum PMOS (0.15/0.13 um) holds the tail at VDD while SMP_N is low, so the pair
-       draws no charge from the bitlines. The offset is 8.53 mV sigma over 40 seeds at tt
-       (worst -24.6 mV), with the 0.5 um pass gates of V2. The tail hold costs about 35 fJ
+       draws no charge from the bitlines. The offset is 8.51 mV sigma over 40 seeds at tt
+       (worst -24.5 mV), with the 0.5 um pass gates of V2. The tail hold costs about 35 fJ
        a read and 35 ps of resolution.
      - offset bench, sa_offset row (40 seeds, tt)
    * - V2
      - The pass-gate width was left at 1.0 um although 0.5 um saved energy in a trial.
      - medium
      - Settled at 0.5 um with V1's referral: 8.53 mV sigma against 8.81 mV at 1.0 um over the
-       same 40 seeds, and 1262.5 against 1311.3 fJ a read (energy bench, tt). The pattern
+       same 40 seeds (with the bench's first, 1 ns equalize), and 1262.5 against 1311.3 fJ a read (energy bench, tt). The pattern
        bench read back with 0 errors at all five corners on the 0.5 um gates, and the slice
        is drawn with them.
      - pattern bench (function rows, every corner), sa_offset row
@@ -241,7 +241,8 @@ V1, V2 and V6 used the schematic column with estimated wire loads (8 fF on each 
      - The output latch's previous decision moves the offset.
      - low
      - Each seed of the offset bench is measured after a previous 0 and after a previous 1,
-       and the row takes their mean. The shift between the two is 1.31 mV on average (0.61
-       to 1.70 mV over 40 seeds at tt), so a single read carries a bias of about 0.66 mV
-       from the previous decision. It fails no row.
+       and the row takes their mean. The shift between the two is 1.34 mV on average (1.13
+       to 1.72 mV over 40 seeds at tt), so a single read carries a bias of about 0.67 mV
+       from the previous decision, and 2.6 mV at ss, 1.08 V and 105 C (a crossing). It fails
+       no row.
      - offset bench (memory_mv printed with every seed)

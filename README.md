@@ -190,6 +190,13 @@ and the passives against the transistors (res and cap wcs with ff devices at 105
 devices at -40 C). `crossings/record.md` keeps every figure that the runs printed, failures
 too. It is run outside CI.
 
+The record of this change holds 90 runs, ten benches at nine crossings. One misses: the
+project's own taps_rising row gives 9.21 ps at ff, 1.32 V and -40 C, against 10 ps, and stays
+listed in `signoff/pending`. The first two runs of the crossings stopped the offset bench at
+ss with bcs passives and then at ss, 1.08 V and 105 C. Both were faults of the bench (an
+equalize shorter than the macro's and too narrow a second search), and both are described
+in `doc/design_notes.rst`.
+
 Getting started
 ---------------
 

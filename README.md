@@ -244,7 +244,10 @@ Layout of the repository
 | `benches/` | ngspice benches; the macro-level ones are typed out by `scripts/benches.py` |
 | `measure/` | measurements written by the project, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `layout/` | the column slice, drawn by a Magic Tcl script |
+| `crossings/` | the configurations of the crossings and their committed record |
+| `tests/faults/` | the planted faults, as patches that the sign-off applies to a copy |
+| `doc/` | design review, design notes and the picture of the slice |
 
 Open items
 ----------

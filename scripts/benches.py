@@ -123,6 +123,7 @@ def output_loads(supply):
 
 
 INPUT_PINS = ["CLK", "RST_N", "CS", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
+CORE_PINS = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
 BUS = {
     "A": " ".join(f"A{bit}" for bit in range(4)),
     "D": " ".join(f"D{bit}" for bit in range(BITS)),
@@ -338,9 +339,8 @@ def kickback_deck(code=None):
     cycles = [cycle(), cycle("write", address, word), cycle("read", address), cycle()]
     timeline = Timeline(cycles)
     timeline.levels = enable_waves(timeline)
-    pins = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
     lines = header("lyssram kickback onto the bitlines during regeneration", CORE_FILES)
-    lines += sources(timeline, pins, "VBENCH") + trim_ties("VBENCH", code) + output_loads("VBENCH")
+    lines += sources(timeline, CORE_PINS, "VBENCH") + trim_ties("VBENCH", code) + output_loads("VBENCH")
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
 
     read_edge = timeline.edges[2]
@@ -385,9 +385,8 @@ def detector_deck():
     cycles = [cycle(), cycle("read", 5), cycle()]
     timeline = Timeline(cycles)
     timeline.levels = enable_waves(timeline)
-    pins = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
     lines = header("lyssram replica word line against the detector's trip point", CORE_FILES)
-    lines += sources(timeline, pins, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += sources(timeline, CORE_PINS, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
 
     # A second phase generator, held in a read, sees a slow ramp on its RWL input, so its
@@ -426,7 +425,6 @@ def energy_deck():
     cycles += [cycle("read", index % 2) for index in (1, 0, 1, 0)] + [cycle()]
     timeline = Timeline(cycles)
     timeline.levels = enable_waves(timeline)
-    pins = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
     lines = [
         "lyssram read energy by block group",
         KIT_CELLS,
@@ -436,7 +434,7 @@ def energy_deck():
     ]
     for group in GROUPS:
         lines.append(f"v{group} VDD_{group.upper()} 0 {{vdd}}")
-    lines += [""] + sources(timeline, pins, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += [""] + sources(timeline, CORE_PINS, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
     supplies = " ".join(f"VDD_{group.upper()}" for group in GROUPS)
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} {supplies} 0 "
               "lyssram_core_split", ""]
@@ -485,13 +483,12 @@ def q_hold_deck():
     cycles = [cycle(), cycle("write", address, word), cycle("read", address), cycle("read", address), cycle()]
     timeline = Timeline(cycles)
     timeline.levels = enable_waves(timeline)
-    pins = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
     core = core_spice.core("lyssram_core_probe", dict.fromkeys(("buffers", "rows", "timing", "columns"), "VDD"))
     core = [line.replace(" lyssram_column", " lyssram_column_probe") if line.startswith("xcolumn0 ") else line
             for line in core]
     lines = header("lyssram output hold while the same value is read twice", [".include $ROOT/spice/lyssram_buffer.spice"])
     lines += probe_column(imbalance) + [""] + core
-    lines += sources(timeline, pins, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += sources(timeline, CORE_PINS, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core_probe", ""]
 
     # the second read, from its edge to the next

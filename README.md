@@ -155,19 +155,20 @@ Column slice
 rules: 16 bitcells, the precharge with its equalizer, the write driver, the sense amplifier and
 the output latch. The picture shows it on its side, bitcells on the left. The sense-amplifier
 pair is mirrored about its centre line, BL and BLB and OUT and OUTB carry equal wiring (13.24
-and 13.27 fF, 3.95 and 3.96 fF), every port is labelled on metal in the top cell, and the wells
+and 13.27 fF, 3.95 and 3.96 fF, summed by hand from the extracted netlist of a
+`signoff run signoff/lyssram_slice.toml --only drawn` on the final drawing), every port is labelled on metal in the top cell, and the wells
 and the substrate are tied inside. `make layout` writes the GDS into `build/layout/`, and
-`make picture` redraws the picture. The slice is 2.80 um by 76.6 um, 214.45 um2 (slice_area).
+`make picture` redraws the picture. The slice is 2.80 um by 76.6 um, 214.45 um2 (slice_area, CI run).
 
 `signoff run` checks the slice in the kit's KLayout DRC and in netgen LVS, and extracts its
-capacitance (85.7 fF of wiring). That extraction is what every row with cell lyssram_column
+capacitance (85.7 fF of wiring, the pex figure of that run). That extraction is what every row with cell lyssram_column
 simulates, inside the schematic macro. A second configuration, `signoff/lyssram_slice.toml`,
 holds one row on the slice alone: a one written into word 0 and a zero into word 15, both read
 back, with every input driven through kit buffers and Q read into a kit flop.
 
 Two of the kit's rules are also measured by the project's own script, `measure/layout_rules.py`,
 in `make test`, with the numbers given in the specification. The largest distance from an N+ area
-outside a well to a substrate tie (LU.b, at most 20 um) is 4.21 um, and no line beside a wide
+outside a well to a substrate tie (LU.b, at most 20 um) is 4.21 um in the CI run's `make test`, and no line beside a wide
 Metal1 to Metal5 or TopMetal2 line is closer than the wide-line spacing.
 
 Trim code

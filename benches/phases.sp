@@ -84,7 +84,7 @@ cwire_q Q 0 5f
 
 .control
 set num_threads=1
-save v(VDD) v(PCH_N) v(SENSE) v(WLE) v(WL) v(RWL) v(TAP) v(PCHI_N) v(WRI) v(EQUALIZE) v(SMP_N) v(PWR) v(PWR_N) v(OLE) v(Q)
+save v(VDD) v(PCH_N) v(WLEN) v(SENSE) v(WREN) v(WLE) v(WL) v(RWL) v(TAP) v(PCHI_N) v(WRI) v(EQUALIZE) v(SMP_N) v(PWR) v(PWR_N) v(OLE) v(Q)
 + v(xcolumn.BL) v(xcolumn.BLB)
 tran 5p 42n 0 50p uic
 
@@ -112,6 +112,7 @@ foreach edge 12e-9 32e-9
   let t_eq_off = -1
   let t_smp = -1
   let t_pch_off = -1
+  let t_wlen = -1
   let t_wle = -1
   let t_rwl = -1
   let t_tap = -1
@@ -128,6 +129,7 @@ foreach edge 12e-9 32e-9
   meas tran t_eq_off when v(EQUALIZE)=$&half fall=1 from=$&rise to=$&fall
   meas tran t_smp when v(SMP_N)=$&half fall=1 from=$&rise to=$&fall
   meas tran t_pch_off when v(PCHI_N)=$&half rise=1 from=$&rise to=$&fall
+  meas tran t_wlen when v(WLEN)=$&half rise=1 from=$&rise to=$&fall
   meas tran t_wle when v(WLE)=$&half rise=1 from=$&rise to=$&fall
   meas tran t_rwl when v(RWL)=$&half rise=1 from=$&rise to=$&fall
   meas tran t_tap when v(TAP)=$&half rise=1 from=$&rise to=$&fall
@@ -142,6 +144,7 @@ foreach edge 12e-9 32e-9
   meas tran t_eq_on when v(EQUALIZE)=$&half rise=1 from=$&fall to=$&stop
   meas tran t_pch_on when v(PCHI_N)=$&half fall=1 from=$&fall to=$&stop
   let found = (t_eq_off gt 0) and (t_smp gt 0) and (t_pch_off gt 0) and (t_wle gt 0) and (t_rwl gt 0)
+  let found = found and (t_wlen gt 0)
   let found = found and (t_tap gt 0) and (t_wle_off gt 0) and (t_rwl_off gt 0) and (t_wl_closed gt 0)
   let found = found and (t_smp_end gt 0) and (t_pwr gt 0) and (t_ole gt 0) and (t_ole_off gt 0)
   let found = found and (t_pwr_off gt 0) and (t_eq_on gt 0) and (t_pch_on gt 0)
@@ -177,6 +180,7 @@ foreach edge 12e-9 32e-9
     let t_pch_on_ps = (t_pch_on - fall) * 1e12
     let smp_to_pch_ps = (t_pch_off - t_smp) * 1e12
     let ole_gap_ps = (t_ole - t_pwr) * 1e12
+    let wlen_to_wle_ps = (t_wle - t_wlen) * 1e12
     echo t_eq_off_ps = $&t_eq_off_ps
     echo t_smp_ps = $&t_smp_ps
     echo t_pch_off_ps = $&t_pch_off_ps
@@ -194,6 +198,7 @@ foreach edge 12e-9 32e-9
     echo t_pch_on_ps = $&t_pch_on_ps
     echo smp_to_pch_ps = $&smp_to_pch_ps
     echo ole_gap_ps = $&ole_gap_ps
+    echo wlen_to_wle_ps = $&wlen_to_wle_ps
   end
 end
 
@@ -202,6 +207,7 @@ foreach edge 2e-9 22e-9
   let rise = $edge
   let fall = $edge + 5e-9
   let stop = $edge + 10e-9
+  let t_wren = -1
   let t_wri = -1
   let t_pch_off = -1
   let t_bitline = -1
@@ -209,6 +215,7 @@ foreach edge 2e-9 22e-9
   let t_wl_closed = -1
   let t_wri_off = -1
   let t_pch_on = -1
+  meas tran t_wren when v(WREN)=$&half rise=1 from=$&rise to=$&fall
   meas tran t_wri when v(WRI)=$&half rise=1 from=$&rise to=$&fall
   meas tran t_pch_off when v(PCHI_N)=$&half rise=1 from=$&rise to=$&fall
   if $edge lt 20e-9
@@ -220,7 +227,7 @@ foreach edge 2e-9 22e-9
   meas tran t_wl_closed when v(WL)=$&low fall=1 from=$&fall to=$&stop
   meas tran t_wri_off when v(WRI)=$&half fall=1 from=$&fall to=$&stop
   meas tran t_pch_on when v(PCHI_N)=$&half fall=1 from=$&fall to=$&stop
-  let found = (t_wri gt 0) and (t_pch_off gt 0) and (t_bitline gt 0) and (t_wl gt 0)
+  let found = (t_wri gt 0) and (t_pch_off gt 0) and (t_bitline gt 0) and (t_wl gt 0) and (t_wren gt 0)
   let found = found and (t_wl_closed gt 0) and (t_wri_off gt 0) and (t_pch_on gt 0)
   if found eq 0
     let missing = missing + 1
@@ -238,10 +245,12 @@ foreach edge 2e-9 22e-9
     let t_wri_ps = (t_wri - rise) * 1e12
     let t_write_wl_ps = (t_wl - rise) * 1e12
     let wri_to_wl_ps = (t_wl - t_wri) * 1e12
+    let wren_to_wri_ps = (t_wri - t_wren) * 1e12
     let t_wri_off_ps = (t_wri_off - fall) * 1e12
     echo t_wri_ps = $&t_wri_ps
     echo t_write_wl_ps = $&t_write_wl_ps
     echo wri_to_wl_ps = $&wri_to_wl_ps
+    echo wren_to_wri_ps = $&wren_to_wri_ps
     echo t_wri_off_ps = $&t_wri_off_ps
   end
 end

@@ -1,6 +1,8 @@
 # lyssram build
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -13,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlist ctrl core benches layout picture rules sim test crossings clean
+.PHONY: all netlist ctrl core benches layout picture rules sim test flow crossings clean
 
 all: netlist ctrl core benches layout
 
@@ -90,6 +92,10 @@ build/python.stamp: requirements.txt
 
 test: build/python.stamp rules
 	python3 -m pytest -q tests
+
+# controller through the kit's stock OpenROAD flow, routed and timed at slow and fast
+flow:
+	python3 -m measure.flow build/flow
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all

@@ -231,6 +231,13 @@ The tests of the project's own scripts and measurements:
 make test
 ```
 
+The controller through the kit's stock OpenROAD flow (under `FLOW_HOME`), placed, routed and
+timed at the slow and fast corners:
+
+```
+make flow
+```
+
 `.ci/run` installs what is missing, builds everything, runs `signoff run` on each
 configuration in `signoff/`, prints `signoff/pending` and ends with `make test`.
 
@@ -242,6 +249,7 @@ Layout of the repository
 | `cells/` | leaf cells, xschem schematics |
 | `spice/` | column slice, core and top level, hand-written SPICE (the core is typed out by `scripts/core_spice.py`) |
 | `rtl/`, `synth/` | controller in SystemVerilog and its Yosys script |
+| `flow/` | the controller's OpenROAD flow settings, constraints and timing script |
 | `benches/` | ngspice benches; the macro-level ones are typed out by `scripts/benches.py` |
 | `measure/` | measurements written by the project, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

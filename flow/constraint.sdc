@@ -35,3 +35,6 @@ if {[info exists ::env(FLOW_CORNER)] && $::env(FLOW_CORNER) eq "slow"} {
 set_output_delay -clock clk -reference_pin [get_ports WLEN] -max [expr {-$matched_delay}] [get_ports {AQ[*]}]
 set_output_delay -clock clk -reference_pin [get_ports WREN] -max [expr {-$matched_delay}] [get_ports {DQ[*]}]
 set_multicycle_path -setup 0 -to [get_ports {AQ[*] DQ[*]}]
+
+# PCH_N, WLEN, SENSE and WREN carry the clock itself into the core, whose
+# interlocks order them, so they get no output delay

@@ -22,7 +22,7 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(LYSSRAM_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(LYSSRAM_ROOT)/flow/fastroute.tcl
 
-# decap cells placed before detailed routing leave violations
+# filler only, without the stock list's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # AQ and DQ are timed against the enables, so neither side gets an output buffer

@@ -9,6 +9,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 import model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -32,8 +34,8 @@ PAIRS = (("XMN1", "XMN2"), ("XMP1", "XMP2"), ("XMPS1", "XMPS2"))
 T_AVAILABLE = 2.75e-9
 
 # wire loads of the schematic benches, used when the column is not extracted
-ESTIMATED_LOADS = {("bl", "0"): 8e-15, ("blb", "0"): 8e-15, ("out", "0"): 0.5e-15, ("outb", "0"): 0.5e-15}
-LOAD_NETS = ("bl", "blb", "out", "outb")
+ESTIMATED_LOADS = {("0", "bl"): 8e-15, ("0", "blb"): 8e-15, ("0", "out"): 0.5e-15, ("0", "outb"): 0.5e-15}
+BENCH_NETS = ("bl", "blb", "out", "outb", "eq", "smp_n", "pwr", "pwr_n", "ole", "q", "pchi_n", "wri", "vdd")
 
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command",
                      re.IGNORECASE | re.MULTILINE)
@@ -80,10 +82,12 @@ def subckt(netlist_text, name):
     return match.group(0)
 
 
-def column_loads(netlist_text):
-    """Wire capacitance of the column's bitlines and latch nodes, from its extraction.
+def column_loads(netlist_text, inner_nets=()):
+    """Wire capacitors of the extracted column, moved onto the nets of the block bench.
 
-    Capacitors between two of these nets stay couplings; the rest go to ground.
+    The nets inside the sense amplifier and the output latch are ports of their probe copies
+    (sense_*, latch_*). Nets that hold still during a read (cells, write driver, word lines,
+    D) go to ground. Returns the capacitors by net pair and whether the column was extracted.
     """
     body = subckt(netlist_text, "lyssram_column")
     loads = {}
@@ -91,15 +95,23 @@ def column_loads(netlist_text):
         fields = line.split()
         if not fields or fields[0][0] not in "cC":
             continue
-        ends = [node.lower() for node in fields[1:3]]
-        inside = [node for node in ends if node in LOAD_NETS]
-        if not inside:
+        first, second = sorted((block_net(fields[1], inner_nets), block_net(fields[2], inner_nets)))
+        if first == second:
             continue
-        key = tuple(sorted(inside)) if len(inside) == 2 else (inside[0], "0")
-        loads[key] = loads.get(key, 0.0) + spice_value(fields[3])
+        loads[(first, second)] = loads.get((first, second), 0.0) + spice_value(fields[3])
     if not loads:
         return dict(ESTIMATED_LOADS), False
     return loads, True
+
+
+def block_net(name, inner_nets):
+    name = name.lower()
+    if name in BENCH_NETS:
+        return name
+    for prefix, renamed in (("xsense_", "sense_"), ("xlatch_", "latch_")):
+        if name.startswith(prefix) and renamed + name[len(prefix):] in inner_nets:
+            return renamed + name[len(prefix):]
+    return "0"
 
 
 def load_lines(loads):
@@ -107,6 +119,75 @@ def load_lines(loads):
     for index, ((first, second), value) in enumerate(sorted(loads.items())):
         lines.append(f"cload{index} {first} {second} {value:.4e}")
     return lines
+
+
+def exposed(body, prefix):
+    """A copy of a subcircuit whose inner nets are ports too, so that wire loads reach them."""
+    lines = body.splitlines()
+    header = lines[0].split()
+    ports = {port.lower() for port in header[2:]}
+    inner = []
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0][0] in "xXmM":
+            for node in fields[1:5]:
+                if node.lower() not in ports and node.lower() not in inner and not node.lower().startswith("gate_"):
+                    inner.append(node.lower())
+    name = header[1] + "_probe"
+    header[1] = name
+    body = [f".ends {name}" if line.lower().startswith(".ends") else line for line in lines[1:]]
+    return "\n".join([" ".join(header + inner)] + body), [f"{prefix}{node}" for node in inner]
+
+
+def extracted_devices(netlist_text, inner_nets):
+    """Drawn devices of the column by type, gate, source and drain set, and bulk, on block nets."""
+    devices = {}
+    for line in subckt(netlist_text, "lyssram_column").splitlines():
+        fields = line.split()
+        if len(fields) < 6 or fields[0][0] not in "xX":
+            continue
+        drain, gate, source, bulk = (block_net(node, inner_nets) for node in fields[1:5])
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        devices[(fields[5], gate, frozenset((drain, source)), bulk)] = (drain, values)
+    return devices
+
+
+def as_drawn(body, nets, devices):
+    """The schematic devices with the drawn diffusions of the matching extracted devices.
+
+    pre_layout=0 drops the kit's allowance for wiring, which the extracted capacitors now
+    carry. A device with no drawn match keeps the schematic's estimate.
+    """
+    lines = body.splitlines()
+    ports = lines[0].split()[2:]
+    names = {port.lower(): net for port, net in zip(ports, nets)}
+    gates = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "vV" and fields[1].lower().startswith("gate_"):
+            gates[fields[1].lower()] = fields[2].lower()
+    result = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 6 or fields[0][0] not in "xX":
+            result.append(line)
+            continue
+        drain, gate, source, bulk = (names.get(gates.get(node.lower(), node.lower()), "?") for node in fields[1:5])
+        match = devices.get((fields[5], gate, frozenset((drain, source)), bulk))
+        if match is None:
+            result.append(line)
+            continue
+        drawn_drain, values = match
+        if drawn_drain != drain:
+            values = dict(values, ad=values.get("as"), **{"as": values.get("ad")}, pd=values.get("ps"), ps=values.get("pd"))
+        kept = [field for field in fields[6:] if field.split("=")[0] not in ("as", "ad", "ps", "pd", "pre_layout")]
+        drawn = [f"{key}={values[key]}" for key in ("as", "ad", "ps", "pd") if values.get(key)]
+        result.append(" ".join(fields[:6] + kept + drawn + ["pre_layout=0"]))
+    return "\n".join(result)
+
+
+def latch_probe(netlist_text):
+    return exposed(subckt(netlist_text, "lyssram_output_latch"), "latch_")
 
 
 def probe_subckt(netlist_text):
@@ -120,10 +201,6 @@ def probe_subckt(netlist_text):
     lines = []
     for line in body.splitlines():
         fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            fields[1] = "lyssram_sense_amp_probe"
-            lines.append(" ".join(fields))
-            continue
         if not fields or fields[0].upper() not in devices:
             lines.append(line)
             continue
@@ -138,7 +215,8 @@ def probe_subckt(netlist_text):
     missing = devices - {name.upper() for name in params}
     if missing:
         raise BenchError(f"paired devices {sorted(missing)} not in the sense amplifier")
-    return "\n".join(lines), params
+    text, inner = exposed("\n".join(lines), "sense_")
+    return text, params, inner
 
 
 def kit_mismatch(path):
@@ -196,24 +274,38 @@ cpwrn pwr_n 0 38f
 cole ole 0 28f
 """
 
-LATCH_LOAD = """\
-* output latch and the flop that takes q
-xlatch out outb ole q vdd 0 lyssram_output_latch
-xflop flop_q flop_qn 0 q vdd vdd 0 sg13g2_dfrbp_1
-cq q 0 5f
-"""
+class Block:
+    """The sense amplifier and output latch as probe copies, on the column's bitlines and wire."""
 
+    SENSE_PORTS = "bl blb eq smp_n pwr pwr_n out outb vdd 0"
+    LATCH_PORTS = "out outb ole q vdd 0"
 
-def column_block(loads, previous_ic=True):
-    lines = ["* column bitlines: 16 idle cells, precharge and equalizer, write driver, extracted wire"]
-    lines += [f"xcell{row} bl blb 0 vdd 0 lyssram_bitcell" for row in range(16)]
-    lines += ["xprecharge bl blb pchi_n vdd lyssram_precharge", "xwrite bl blb 0 wri vdd 0 lyssram_write_driver"]
-    lines += load_lines(loads)
-    if previous_ic:
-        states = " ".join(f"v(xcell{row}.q)={{{'vdd' if row % 2 == 0 else 0}}}" for row in range(16))
-        lines += ["* the previous decision, erased by the equalizer before the read",
-                  ".ic v(out)=0 v(outb)={vdd} v(xlatch.state)=0", f".ic {states}"]
-    return lines
+    def __init__(self, netlist_text):
+        self.sense, self.params, self.sense_nets = probe_subckt(netlist_text)
+        self.latch, self.latch_nets = latch_probe(netlist_text)
+        self.loads, self.extracted = column_loads(netlist_text, self.sense_nets + self.latch_nets)
+        if self.extracted:
+            devices = extracted_devices(netlist_text, self.sense_nets + self.latch_nets)
+            self.sense = as_drawn(self.sense, self.SENSE_PORTS.split() + self.sense_nets, devices)
+            self.latch = as_drawn(self.latch, self.LATCH_PORTS.split() + self.latch_nets, devices)
+
+    def lines(self, previous_ic=True):
+        lines = [self.sense, self.latch, ""] + parameter_lines(self.params)
+        lines += ["", "vdd vdd 0 {vdd}", "",
+                  "* column bitlines: 16 idle cells, precharge and equalizer, write driver"]
+        lines += [f"xcell{row} bl blb 0 vdd 0 lyssram_bitcell" for row in range(16)]
+        lines += ["xprecharge bl blb pchi_n vdd lyssram_precharge", "xwrite bl blb 0 wri vdd 0 lyssram_write_driver",
+                  "", "* sense amplifier, output latch and the flop that takes q",
+                  f"xsense {self.SENSE_PORTS} {' '.join(self.sense_nets)} lyssram_sense_amp_probe",
+                  f"xlatch {self.LATCH_PORTS} {' '.join(self.latch_nets)} lyssram_output_latch_probe",
+                  "xflop flop_q flop_qn 0 q vdd vdd 0 sg13g2_dfrbp_1", "cq q 0 5f", "",
+                  "* wire, from the column's extraction" if self.extracted else "* wire, estimated"]
+        lines += load_lines(self.loads)
+        if previous_ic:
+            states = " ".join(f"v(xcell{row}.q)={{{'vdd' if row % 2 == 0 else 0}}}" for row in range(16))
+            lines += ["* the previous decision, erased by the equalizer before the read",
+                      ".ic v(out)=0 v(outb)={vdd} v(latch_state)=0", f".ic {states}"]
+        return lines
 
 
 def parameter_lines(params):
@@ -223,15 +315,13 @@ def parameter_lines(params):
     return lines
 
 
-def block_deck(header, netlist, probe, params, loads):
+def block_deck(header, netlist, block):
     """Regeneration and sensitivity runs of the sense amplifier with the column's loads."""
+    params = block.params
     lines = ["sense amplifier regeneration and offset sensitivity with the column's loads",
-             f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", "",
-             probe, ""] + parameter_lines(params) + ["", "vdd vdd 0 {vdd}", ""]
-    lines += column_block(loads)
-    lines += ["", "xsense bl blb eq smp_n pwr pwr_n out outb vdd 0 lyssram_sense_amp_probe", "",
-              LATCH_LOAD,
-              "* input: a falling edge coupled onto one bitline, as a cell pulls it during the word line",
+             f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", ""]
+    lines += block.lines()
+    lines += ["", "* input: a falling edge coupled onto one bitline, as a cell pulls it during the word line",
               "vinject inject_in 0 pwl(0 {vdd} 4.35n {vdd} 4.4n 0)",
               "xbinject inject inject_in vdd 0 sg13g2_buf_1",
               "cinjtrue inject bl 0", "cinjcomp inject blb 0", "", PHASES]
@@ -240,7 +330,8 @@ def block_deck(header, netlist, probe, params, loads):
                "let supply = @vdd[dc]", "let half = supply / 2", "let level = 0.9 * supply",
                f"let probe_level = {PROBE_LEVEL}",
                "* kept in the constant plot, which outlives each run's destroy",
-               "let gain = 0", "let obs_time = 0"]
+               "let gain = 0", "let obs_time = 0", "let background = 0", "let balance = 0", "let slope = 0",
+               "let plus_at = 0", "let plus_split_at = 0"]
 
     def run(name, coupling, settings=None, probe_at=False):
         block = []
@@ -261,20 +352,30 @@ def block_deck(header, netlist, probe, params, loads):
         block.append(f"echo {name}_final = $&{name}_final")
         return block
 
-    # coupling per volt of split, from a 1 fF step
+    # the split that the last decision leaves with no input, and the coupling per volt of split
+    control += run("rest", "0") + ["let background = rest_split", "destroy all"]
     control += run("gain", "1f")
-    control += ["let gain = gain_split / 1f", "echo gain_v_per_f = $&gain", "destroy all"]
+    control += ["let gain = (gain_split - background) / 1f", "echo gain_v_per_f = $&gain", "destroy all"]
+
+    # linear range: the time at which a 1 mV input has grown to the probe level, first about
+    # the rest split to find the balance, then about the balance
+    for stage, centre in (("coarse", "background"), ("", "balance")):
+        control += run(f"{stage}plus", f"({centre} + {PROBE_SPLIT} - background) / gain")
+        control += ["meas tran t_pwr when v(pwr)=$&half rise=1",
+                    "meas tran t_obs when separation=$&probe_level rise=1 from=$&t_pwr",
+                    "let obs_time = t_obs", f"meas tran {stage}plus_probe find diff at=$&obs_time",
+                    f"let plus_at = {stage}plus_probe", f"let plus_split_at = {stage}plus_split", "destroy all"]
+        control += run(f"{stage}minus", f"({centre} - {PROBE_SPLIT} - background) / gain", probe_at=True)
+        control += [f"let slope = (plus_at - {stage}minus_probe) / (plus_split_at - {stage}minus_split)",
+                    "let balance = plus_split_at - plus_at / slope", "destroy all"]
+    control += run("zero", "(balance - background) / gain", probe_at=True) + ["destroy all"]
+
+    # regeneration from splits beyond the balance
     for index, split in enumerate(FIT_SPLITS):
-        control += run(f"fit{index}", f"{split} / gain")
+        control += run(f"fit{index}", f"(balance + {split} - background) / gain")
         control += ["destroy all"]
 
-    # linear range: the time at which a 1 mV input has grown to the probe level
-    control += run("plus", f"{PROBE_SPLIT} / gain")
-    control += ["meas tran t_pwr when v(pwr)=$&half rise=1",
-                "meas tran t_obs when separation=$&probe_level rise=1 from=$&t_pwr",
-                "let obs_time = t_obs", "meas tran plus_probe find diff at=$&obs_time", "destroy all"]
-    control += run("minus", f"-{PROBE_SPLIT} / gain", probe_at=True) + ["destroy all"]
-    control += run("zero", "0", probe_at=True) + ["destroy all"]
+    # each device parameter stepped alone, at the balance
     for name in params:
         for kind, step in STEPS.items():
             if kind == "vt":
@@ -284,22 +385,21 @@ def block_deck(header, netlist, probe, params, loads):
                 base = params[name][kind]
                 settings = {f"{kind}_{name}": base * (1 + step)}
                 restore = {f"{kind}_{name}": base}
-            control += run(f"{kind}_{name}", "0", settings, probe_at=True) + ["destroy all"]
+            control += run(f"{kind}_{name}", "(balance - background) / gain", settings, probe_at=True)
+            control += ["destroy all"]
             for parameter, value in restore.items():
                 control.append(f"alterparam {parameter} = {value:.6e}")
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def noise_deck(header, netlist, probe, params, loads):
+def noise_deck(header, netlist, block):
     """Two .noise runs: the sampling network with the pass gates on, and the powered latch
     at its balance point."""
     lines = ["sense amplifier noise estimate: sampling network and latch at balance",
-             f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", "",
-             probe, ""] + parameter_lines(params) + ["", "vdd vdd 0 {vdd}", ""]
-    lines += column_block(loads, previous_ic=False)
-    lines += ["", "xsense bl blb eq smp_n pwr pwr_n out outb vdd 0 lyssram_sense_amp_probe", "", LATCH_LOAD,
-              "* phases held through kit buffers; the levels are set in the control block",
+             f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", ""]
+    lines += block.lines(previous_ic=False)
+    lines += ["", "* phases held through kit buffers; the levels are set in the control block",
               "veq eq_in 0 0", "vsmp smp_in 0 0", "vpch pch_in 0 0", "vwri wri_in 0 dc 0 ac 1",
               "vpwr pwr_in 0 0", "vpwrn pwrn_in 0 {vdd}", "vole ole_in 0 0",
               "xbeq eq eq_in vdd 0 sg13g2_buf_1", "xbsmp smp_n smp_in vdd 0 sg13g2_buf_2",
@@ -334,8 +434,9 @@ def slice_deck(header, netlist, extracted):
              f"xcolumn {words} pchi_n wri 0 eq smp_n pwr pwr_n ole q vdd 0 lyssram_column",
              "xflop flop_q flop_qn 0 q vdd vdd 0 sg13g2_dfrbp_1", "cq q 0 5f", "",
              "* cell 0 holds zero and is read through a word line from a buffer on a low supply,",
-             "* which sets the split; the other word lines are held low",
-             "vword wl_in 0 pwl(0 0 4.35n 0 4.4n {vdd} 4.42n {vdd} 4.47n 0)",
+             "* which sets the split; the word line is up before the precharge lets go, so the",
+             "* split builds from the release to the sample end; the other word lines are held low",
+             "vword wl_in 0 pwl(0 0 4.15n 0 4.2n {vdd} 4.4n {vdd} 4.45n 0)",
              "xbword wl0 wl_in vwl 0 sg13g2_buf_2", "vidle idle 0 0"]
     lines += [f"xbidle{row} wl{row} idle vdd 0 sg13g2_buf_1" for row in range(1, 16)]
     lines += ["", "* the previous decision, erased by the equalizer before the read",
@@ -389,7 +490,7 @@ def slope(figures):
 
 def systematic_offset(figures):
     """Split at which the nominal latch balances; zero for a symmetric design."""
-    return -(need(figures, "zero_probe") - 0.0) / slope(figures) + need(figures, "zero_split")
+    return need(figures, "zero_split") - need(figures, "zero_probe") / slope(figures)
 
 
 def sensitivities(figures, params):
@@ -407,10 +508,13 @@ def sensitivities(figures, params):
 
 
 def latch_gain(figures):
-    """Latch difference at PWR per volt of bitline split at the sample end."""
-    ratios = [need(figures, f"fit{index}_latch") / need(figures, f"fit{index}_split")
-              for index in range(len(FIT_SPLITS))]
-    return sum(ratios) / len(ratios)
+    """Latch difference at PWR per volt of bitline split at the sample end, over the fit runs."""
+    splits = [need(figures, f"fit{index}_split") for index in range(len(FIT_SPLITS))]
+    latches = [need(figures, f"fit{index}_latch") for index in range(len(FIT_SPLITS))]
+    gain = float(np.polyfit(splits, latches, 1)[0])
+    if not 0.5 < gain < 2:
+        raise BenchError(f"latch gain {gain:.3f} is not near one")
+    return gain
 
 
 def input_noise(figures, gain):
@@ -435,7 +539,7 @@ def search_slice(folder, header, netlist, extracted, vdd):
         tried.append((level, split, figures))
         return split
 
-    low, high = 0.3 * vdd, 0.75 * vdd
+    low, high = 0.3 * vdd, vdd
     split_low, split_high = attempt(low), attempt(high)
     if not split_low < REFERENCE_SPLIT < split_high:
         raise BenchError(f"word-line levels {low:.2f} and {high:.2f} V do not bracket the split "
@@ -468,13 +572,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist_text = pathlib.Path(netlist).read_text()
 
-    loads, extracted = column_loads(netlist_text)
-    probe, params = probe_subckt(netlist_text)
+    parts = Block(netlist_text)
+    params, loads, extracted = parts.params, parts.loads, parts.extracted
     mismatch = kit_mismatch(KIT_MISMATCH)
 
     # sense amplifier with the column's loads
-    block = run_deck(folder, "block", block_deck(header, netlist, probe, params, loads))
-    noise = run_deck(folder, "noise", noise_deck(header, netlist, probe, params, loads))
+    block = run_deck(folder, "block", block_deck(header, netlist, parts))
+    noise = run_deck(folder, "noise", noise_deck(header, netlist, parts))
 
     points = regeneration(block, vdd)
     tau, t0 = model.fit_regeneration([net for _, net, _ in points], [time for _, _, time in points], vdd)
@@ -501,7 +605,7 @@ def main():
               "sensitivity": table, "loads": {f"{a}-{b}": value for (a, b), value in loads.items()}}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    print(f"loads = {'extracted' if extracted else 'estimated'}")
+    print(f"extracted_loads = {int(extracted)}")
     print(f"tau_ps = {tau * 1e12:.2f}")
     print(f"t0_ps = {t0 * 1e12:.2f}")
     for name in params:

@@ -32,7 +32,7 @@ def records(folders):
 
 def draw(found, output):
     slowest = model.worst_corner({corner: record["slice"]["time"] for corner, record in found.items()})
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(7.2, 3.6), dpi=100)
     splits = np.geomspace(3e-3, 0.1, 60)
     for corner, colour in (("tt", "tab:blue"), (slowest, "tab:red")):
         record = found[corner]
@@ -41,17 +41,20 @@ def draw(found, output):
                   label=f"{corner} model, tau {tau * 1e12:.0f} ps")
         fit = record["fit"]
         axes.plot([point["net"] * 1e3 for point in fit], [point["time"] * 1e12 for point in fit], "o",
-                  color=colour, fillstyle="none", label=f"{corner} sense amplifier, schematic")
+                  color=colour, fillstyle="none", label=f"{corner} sense amplifier, drawn loads")
         net = abs(record["slice"]["split"] - record["offset_mean"])
         axes.plot([net * 1e3], [record["slice"]["time"] * 1e12], "s", color=colour,
                   label=f"{corner} column, extracted")
         if corner == slowest:
             break
     axes.set_xscale("log")
+    ticks = [3, 5, 10, 20, 50, 100]
+    axes.set_xticks(ticks, [str(tick) for tick in ticks])
+    axes.minorticks_off()
     axes.set_xlabel("split at the sample end (mV)")
     axes.set_ylabel("PWR to 90% of VDD apart (ps)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     figure.tight_layout()
     figure.savefig(output)
 

@@ -13,7 +13,6 @@ import numpy as np
 
 import model
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_MISMATCH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
@@ -456,7 +455,7 @@ def slice_deck(header, netlist, extracted):
 
 def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(os.path.expandvars(text))
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)

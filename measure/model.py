@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy.optimize import brentq
 
 import model
 
@@ -21,6 +22,7 @@ FIT_SPLITS = (0.005, 0.01, 0.04, 0.08)
 REFERENCE_SPLIT = 0.02
 MISREAD_SPLIT = 0.06
 SPLIT_TOLERANCE = 0.0005
+WORD_LINE_CLOSED = 0.05
 
 # sensitivity runs: a 1 mV input and small steps keep the latch in its linear range
 PROBE_SPLIT = 0.001
@@ -432,22 +434,26 @@ def slice_deck(header, netlist, extracted):
              ".param vwl=0.6", "vdd vdd 0 {vdd}", "vwordline vwl 0 {vwl}", "",
              f"xcolumn {words} pchi_n wri 0 eq smp_n pwr pwr_n ole q vdd 0 lyssram_column",
              "xflop flop_q flop_qn 0 q vdd vdd 0 sg13g2_dfrbp_1", "cq q 0 5f", "",
-             "* cell 0 holds zero and is read through a word line from a buffer on a low supply,",
-             "* which sets the split; the word line is up before the precharge lets go, so the",
-             "* split builds from the release to the sample end; the other word lines are held low",
-             "vword wl_in 0 pwl(0 0 4.15n 0 4.2n {vdd} 4.4n {vdd} 4.45n 0)",
-             "xbword wl0 wl_in vwl 0 sg13g2_buf_2", "vidle idle 0 0"]
+             "* cell 0 holds zero and is read through a word line that an inverter on a low supply",
+             "* drives, which sets the cell current. The word line is up before the precharge lets",
+             "* go and closes, from a full-swing input, before the sample ends, as in the macro.",
+             "* The other word lines are held low",
+             "vword wl_in 0 pwl(0 {vdd} 3.95n {vdd} 4n 0 4.35n 0 4.4n {vdd})",
+             "xbword wl_drive wl_in vdd 0 sg13g2_buf_2", "xiword wl0 wl_drive vwl 0 sg13g2_inv_2",
+             "vidle idle 0 0"]
     lines += [f"xbidle{row} wl{row} idle vdd 0 sg13g2_buf_1" for row in range(1, 16)]
     lines += ["", "* the previous decision, erased by the equalizer before the read",
               ".ic v(xcolumn.out)=0 v(xcolumn.outb)={vdd}", f".ic {cells}", "", PHASES]
     control = [".control", "set num_threads=1",
-               "save v(xcolumn.out) v(xcolumn.outb) v(xcolumn.bl) v(xcolumn.blb) v(smp_n) v(pwr)",
+               "save v(xcolumn.out) v(xcolumn.outb) v(xcolumn.bl) v(xcolumn.blb) v(smp_n) v(pwr) v(wl0)",
                "let supply = @vdd[dc]", "let half = supply / 2", "let level = 0.9 * supply",
                "tran 10p 7n 0 10p",
                "let split = v(xcolumn.bl) - v(xcolumn.blb)", "let diff = v(xcolumn.out) - v(xcolumn.outb)",
                "let separation = abs(diff)",
                "meas tran slice_split find split when v(smp_n)=$&half rise=1",
                "meas tran slice_tres trig v(pwr) val=$&half rise=1 targ separation val=$&level rise=1",
+               "meas tran slice_latch find diff when v(pwr)=$&half rise=1",
+               "meas tran slice_wl_end find v(wl0) when v(smp_n)=$&half rise=1",
                "let slice_final = diff[length(time) - 1]", "echo slice_final = $&slice_final",
                ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -527,7 +533,7 @@ def input_noise(figures, gain):
 
 
 def search_slice(folder, header, netlist, extracted, vdd):
-    """Word-line level that gives a 20 mV split, by regula falsi on the split."""
+    """Word-line level that gives a 20 mV split, by Brent's method on the log of the split."""
     template = slice_deck(header, netlist, extracted)
     tried = []
 
@@ -538,29 +544,32 @@ def search_slice(folder, header, netlist, extracted, vdd):
         tried.append((level, split, figures))
         return split
 
-    low, high = 0.3 * vdd, vdd
-    split_low, split_high = attempt(low), attempt(high)
-    if not split_low < REFERENCE_SPLIT < split_high:
-        raise BenchError(f"word-line levels {low:.2f} and {high:.2f} V do not bracket the split "
-                         f"({split_low * 1e3:.1f} and {split_high * 1e3:.1f} mV)")
-    for _ in range(8):
-        # the cell current is near exponential in the word-line level, so interpolate in log
-        weight = (math.log(REFERENCE_SPLIT) - math.log(split_low)) / (math.log(split_high) - math.log(split_low))
-        level = low + weight * (high - low)
+    class Found(Exception):
+        pass
+
+    def error(level):
         split = attempt(level)
         if abs(split - REFERENCE_SPLIT) < SPLIT_TOLERANCE:
-            break
-        if split < REFERENCE_SPLIT:
-            low, split_low = level, split
-        else:
-            high, split_high = level, split
+            raise Found
+        return math.log(split / REFERENCE_SPLIT)
+
+    low, high = 0.3 * vdd, vdd
+    try:
+        brentq(error, low, high, xtol=1e-4, maxiter=10)
+    except (Found, RuntimeError):
+        pass
+    except ValueError as failure:
+        splits = ", ".join(f"{split * 1e3:.1f}" for _, split, _ in tried)
+        raise BenchError(f"word-line levels {low:.2f} to {high:.2f} V do not give the split ({splits} mV)") from failure
     level, split, figures = min(tried, key=lambda entry: abs(entry[1] - REFERENCE_SPLIT))
     if abs(split - REFERENCE_SPLIT) >= SPLIT_TOLERANCE:
         raise BenchError(f"the slice split came no closer than {split * 1e3:.2f} mV")
     signed = need(figures, "slice_split")
     if need(figures, "slice_final") * signed <= 0:
         raise BenchError("the slice decided against its split")
-    return signed, need(figures, "slice_tres"), level
+    if need(figures, "slice_wl_end") > WORD_LINE_CLOSED:
+        raise BenchError("the word line was still open at the sample end")
+    return signed, need(figures, "slice_tres"), level, need(figures, "slice_latch")
 
 
 def main():
@@ -589,7 +598,7 @@ def main():
     noise_total, noise_sample, noise_latch = input_noise(noise, gain)
 
     # extracted column from a 20 mV split
-    slice_split, slice_time, word_level = search_slice(folder, header, netlist, extracted, vdd)
+    slice_split, slice_time, word_level, slice_latch = search_slice(folder, header, netlist, extracted, vdd)
     predicted = float(model.resolution_time(abs(slice_split - offset), vdd, tau, t0))
     error = abs(predicted - slice_time) / slice_time * 100
 
@@ -599,7 +608,7 @@ def main():
     record = {"corner": corner, "vdd": vdd, "extracted": extracted, "tau": tau, "t0": t0,
               "offset_mean": offset, "offset_sigma": sigma, "noise_estimate": noise_total,
               "fit": [{"split": split, "net": net, "time": time} for split, net, time in points],
-              "slice": {"split": slice_split, "time": slice_time, "word_line_v": word_level},
+              "slice": {"split": slice_split, "time": slice_time, "word_line_v": word_level, "latch": slice_latch},
               "t_res_model": predicted, "t_available": T_AVAILABLE,
               "sensitivity": table, "loads": {f"{a}-{b}": value for (a, b), value in loads.items()}}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -620,6 +629,7 @@ def main():
     print(f"noise_mv_estimate = {noise_total * 1e3:.4f}")
     print(f"word_line_v = {word_level:.4f}")
     print(f"slice_split_mv = {slice_split * 1e3:.3f}")
+    print(f"slice_latch_mv = {slice_latch * 1e3:.3f}")
     print(f"t_res_slice_ps = {slice_time * 1e12:.2f}")
     print(f"t_res_model_ps = {predicted * 1e12:.2f}")
     print(f"t_available_ps = {T_AVAILABLE * 1e12:.0f}")

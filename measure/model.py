@@ -334,7 +334,7 @@ def block_deck(header, netlist, block):
                "let gain = 0", "let obs_time = 0", "let background = 0", "let balance = 0", "let slope = 0",
                "let plus_at = 0", "let plus_split_at = 0"]
 
-    def run(name, coupling, settings=None, probe_at=False):
+    def run(name, coupling, settings=None, probe_at=False, timed=False):
         block = []
         for parameter, value in (settings or {}).items():
             block.append(f"alterparam {parameter} = {value:.6e}")
@@ -345,8 +345,10 @@ def block_deck(header, netlist, block):
         block += ["tran 10p 7n 0 10p", "let split = v(bl) - v(blb)", "let diff = v(out) - v(outb)",
                   "let separation = abs(diff)",
                   f"meas tran {name}_split find split when v(smp_n)=$&half rise=1",
-                  f"meas tran {name}_latch find diff when v(pwr)=$&half rise=1",
-                  f"meas tran {name}_tres trig v(pwr) val=$&half rise=1 targ separation val=$&level rise=1"]
+                  f"meas tran {name}_latch find diff when v(pwr)=$&half rise=1"]
+        # a run held at the balance may not resolve in the run, so only the fit runs are timed
+        if timed:
+            block.append(f"meas tran {name}_tres trig v(pwr) val=$&half rise=1 targ separation val=$&level rise=1")
         if probe_at:
             block.append(f"meas tran {name}_probe find diff at=$&obs_time")
         block.append(f"let {name}_final = diff[length(time) - 1]")
@@ -373,7 +375,7 @@ def block_deck(header, netlist, block):
 
     # regeneration from splits beyond the balance
     for index, split in enumerate(FIT_SPLITS):
-        control += run(f"fit{index}", f"(balance + {split} - background) / gain")
+        control += run(f"fit{index}", f"(balance + {split} - background) / gain", timed=True)
         control += ["destroy all"]
 
     # each device parameter stepped alone, at the balance

@@ -82,7 +82,8 @@ def misread_probability(split, offset, noise, vdd, tau, t0, t_available):
     """Probability that a column reads the wrong value or has not resolved in time.
 
     The latch sees the split less its offset and noise. It decides wrong when that error
-    exceeds the split, and it is late when what is left is under the unresolved split.
+    exceeds the split, and it is late when what is left is under the unresolved split. The
+    noise is an estimate from .noise, since ngspice has no periodic noise analysis.
     """
     if split <= 0:
         raise ValueError("the split must be positive")

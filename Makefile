@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlist ctrl core benches layout picture rules sim test crossings clean
+.PHONY: all netlist ctrl ctrl-bench core benches layout picture rules sim test crossings clean
 
 all: netlist ctrl core benches layout
 
@@ -52,6 +52,19 @@ build/ctrl/kit_cells.v: $(KIT_VERILOG)/sg13g2_stdcell.v
 build/ctrl/lyssram_ctrl.vvp: rtl/lyssram_ctrl.sv benches/lyssram_ctrl_cosim.sv build/ctrl/kit_cells.v
 	iverilog -g2012 -o $@ -s lyssram_ctrl_cosim rtl/lyssram_ctrl.sv benches/lyssram_ctrl_cosim.sv \
 		$(KIT_VERILOG)/sg13g2_udp.v build/ctrl/kit_cells.v
+
+# controller bench and reset test in Icarus, in the run folder when signoff calls it
+CTRL_BENCH_DIR ?= $(or $(SIGNOFF_DIR),build/ctrl/bench)
+CTRL_SOURCES := rtl/lyssram_ctrl.sv $(KIT_VERILOG)/sg13g2_udp.v build/ctrl/kit_cells.v
+
+ctrl-bench: build/ctrl/kit_cells.v
+	@mkdir -p $(CTRL_BENCH_DIR)
+	iverilog -g2012 -o $(CTRL_BENCH_DIR)/ctrl_bench.vvp -s lyssram_ctrl_bench \
+		benches/lyssram_ctrl_model.sv benches/lyssram_ctrl_bench.sv $(CTRL_SOURCES)
+	iverilog -g2012 -o $(CTRL_BENCH_DIR)/ctrl_reset.vvp -s lyssram_ctrl_reset \
+		benches/lyssram_ctrl_reset.sv $(CTRL_SOURCES)
+	vvp -n $(CTRL_BENCH_DIR)/ctrl_bench.vvp
+	vvp -n $(CTRL_BENCH_DIR)/ctrl_reset.vvp
 
 # xschem fails now and then without a settings folder, so one is made first
 build/netlist/%.spice: cells/%.sch

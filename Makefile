@@ -87,8 +87,8 @@ PYTHON_EXE ?= python3
 picture: build/layout/lyssram_column.gds
 	$(PYTHON_EXE) scripts/render_layout.py $< doc/lyssram_column.png --width 2400 --height 140 --rotate
 
-# a write and a read at typical, controller on transistors
-sim: all
+# the controller bench, then a write and a read at typical with the controller on transistors
+sim: all ctrl-bench
 	signoff sim signoff/lyssram.toml access --corner tt
 
 # the project's own check of LU.b and the wide-metal spacing on the drawn slice

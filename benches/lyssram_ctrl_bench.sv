@@ -30,6 +30,7 @@ module lyssram_ctrl_bench;
   int checks = 0;
   int planned = 0;
   int cycles = 0;
+  int resets_in_access = 0;
   int seed = 32'h1d5a_0c37;
   realtime rise_time = -1.0;
   realtime edge_time = 0.0;
@@ -79,6 +80,7 @@ module lyssram_ctrl_bench;
 
   task automatic set_reset(input bit value);
     if (RST_N !== value) begin
+      if (!value && WLEN === 1'b1) resets_in_access++;
       RST_N = value;
       model.reset_change(value);
     end
@@ -253,7 +255,12 @@ module lyssram_ctrl_bench;
       $display("FAIL: %0d checks ran of %0d planned", checks, planned);
       failures++;
     end
+    if (resets_in_access == 0) begin
+      $display("FAIL: no reset fell in an access");
+      failures++;
+    end
     $display("cycles = %0d", cycles);
+    $display("resets_in_access = %0d", resets_in_access);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish(0);

@@ -28,18 +28,9 @@ module lyssram_ctrl (
     end
   end
 
-  // address and data clear
-  // RST_N reaches the clear through a latch that is open only while CLK is low,
-  // so a reset that falls during the high phase waits for WLEN to fall and an
-  // open row never moves. With the clock stopped low the flops still clear.
-  logic clear_n;
-
-  always_latch begin
-    if (!CLK) clear_n = RST_N;
-  end
-
-  always_ff @(posedge CLK or negedge clear_n) begin
-    if (!clear_n) begin
+  // address and data, synchronous reset so an open row never moves
+  always_ff @(posedge CLK) begin
+    if (!RST_N) begin
       AQ <= '0;
       DQ <= '0;
     end else if (CS) begin

@@ -62,15 +62,15 @@ module lyssram_ctrl_bench;
   endtask
 
   // open row and write data held
-  // The rising edge itself moves the address as the word line opens, so only a
-  // later change counts. At the falling edge CLK is already low.
+  // The core closes a word line after WLEN falls, so the address and data may
+  // move only on a rising edge, never while WLEN is high nor at the falling edge.
   always @(AQ)
-    if (WLEN === 1'b1 && CLK === 1'b1 && $realtime != rise_time)
-      fail($sformatf("AQ moved to %h while WLEN was high", AQ));
+    if ($realtime != rise_time)
+      fail($sformatf("AQ moved to %h away from a rising edge, WLEN %b", AQ, WLEN));
 
   always @(DQ)
-    if (WREN === 1'b1 && CLK === 1'b1 && $realtime != rise_time)
-      fail($sformatf("DQ moved to %h while WREN was high", DQ));
+    if ($realtime != rise_time)
+      fail($sformatf("DQ moved to %h away from a rising edge, WREN %b", DQ, WREN));
 
   // enables move only on clock edges
   always @(PCH_N or WLEN or SENSE or WREN)
@@ -132,7 +132,7 @@ module lyssram_ctrl_bench;
     #2.3 check("before falling edge");
 
     #0.1;
-    model.fall(RST_N);
+    model.fall();
     edge_time = $realtime;
     CLK = 1'b0;
     #0.1 check("after falling edge");
@@ -194,7 +194,7 @@ module lyssram_ctrl_bench;
     D = 16'hFFFF;
     #0.5;
     RST_N = 1'b0;
-    model.power_up(1'b0);
+    model.power_up();
     #4.5;
     repeat (3) cycle(1'b0, 1'b1, 1'b1, 4'd5, 16'hFFFF);
 

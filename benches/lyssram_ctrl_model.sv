@@ -6,24 +6,18 @@
 module lyssram_ctrl_model;
 
   int edges_released;
-  bit clearing;
   bit took_access, took_read, took_write;
   bit clock_high;
   bit [3:0] address;
   bit [15:0] data;
 
-  // power-up
-  task automatic power_up(input bit reset_n);
+  // power-up; the address and data are not compared before the first edge
+  task automatic power_up;
     edges_released = 0;
     clock_high = 0;
     took_access = 0;
     took_read = 0;
     took_write = 0;
-    clearing = !reset_n;
-    if (clearing) begin
-      address = '0;
-      data = '0;
-    end
   endtask
 
   // rising edge, inputs as they stood before it
@@ -38,43 +32,26 @@ module lyssram_ctrl_model;
 
     if (reset_n) begin
       if (edges_released < 2) edges_released++;
+      if (select) address = a;
+      if (select && write_enable) data = d;
     end else begin
       edges_released = 0;
-    end
-
-    clearing = !reset_n;
-    if (clearing) begin
       address = '0;
       data = '0;
-    end else if (select) begin
-      address = a;
-      if (write_enable) data = d;
     end
     clock_high = 1;
   endtask
 
   // falling edge
-  task automatic fall(input bit reset_n);
+  task automatic fall;
     clock_high = 0;
-    clearing = !reset_n;
-    if (clearing) begin
-      address = '0;
-      data = '0;
-    end
   endtask
 
   // reset asserted or released between edges
-  // A reset that falls in the high phase stops the next access at once, but the
-  // address and data clear only once the clock is low.
+  // A reset stops the next access at once, but the address and data clear only
+  // on the next rising edge, so a row still closing after the falling edge stays put.
   task automatic reset_change(input bit reset_n);
     if (!reset_n) edges_released = 0;
-    if (!clock_high) begin
-      clearing = !reset_n;
-      if (clearing) begin
-        address = '0;
-        data = '0;
-      end
-    end
   endtask
 
   function automatic bit expect_pch_n();

@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlist ctrl core benches layout picture rules sim test flow crossings clean
+.PHONY: all netlist ctrl ctrl-bench core benches layout picture rules sim test flow crossings clean
 
 all: netlist ctrl core benches layout
 
@@ -55,6 +55,19 @@ build/ctrl/lyssram_ctrl.vvp: rtl/lyssram_ctrl.sv benches/lyssram_ctrl_cosim.sv b
 	iverilog -g2012 -o $@ -s lyssram_ctrl_cosim rtl/lyssram_ctrl.sv benches/lyssram_ctrl_cosim.sv \
 		$(KIT_VERILOG)/sg13g2_udp.v build/ctrl/kit_cells.v
 
+# controller bench and reset test in Icarus, in the run folder when signoff calls it
+CTRL_BENCH_DIR ?= $(or $(SIGNOFF_DIR),build/ctrl/bench)
+CTRL_SOURCES := rtl/lyssram_ctrl.sv $(KIT_VERILOG)/sg13g2_udp.v build/ctrl/kit_cells.v
+
+ctrl-bench: build/ctrl/kit_cells.v
+	@mkdir -p $(CTRL_BENCH_DIR)
+	iverilog -g2012 -o $(CTRL_BENCH_DIR)/ctrl_bench.vvp -s lyssram_ctrl_bench \
+		benches/lyssram_ctrl_model.sv benches/lyssram_ctrl_bench.sv $(CTRL_SOURCES)
+	iverilog -g2012 -o $(CTRL_BENCH_DIR)/ctrl_reset.vvp -s lyssram_ctrl_reset \
+		benches/lyssram_ctrl_reset.sv $(CTRL_SOURCES)
+	vvp -n $(CTRL_BENCH_DIR)/ctrl_bench.vvp
+	vvp -n $(CTRL_BENCH_DIR)/ctrl_reset.vvp
+
 # xschem fails now and then without a settings folder, so one is made first
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -76,8 +89,8 @@ PYTHON_EXE ?= python3
 picture: build/layout/lyssram_column.gds
 	$(PYTHON_EXE) scripts/render_layout.py $< doc/lyssram_column.png --width 2400 --height 140 --rotate
 
-# a write and a read at typical, controller on transistors
-sim: all
+# the controller bench, then a write and a read at typical with the controller on transistors
+sim: all ctrl-bench
 	signoff sim signoff/lyssram.toml access --corner tt
 
 # the project's own check of LU.b and the wide-metal spacing on the drawn slice

@@ -16,7 +16,7 @@ module lyssram_ctrl (
 );
 
   // reset release: asserted at once, released on a clock edge
-  logic release_first, ready;
+  logic release_first, ready, ready_q;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -28,9 +28,14 @@ module lyssram_ctrl (
     end
   end
 
-  // address and data, synchronous reset so an open row never moves
+  always_ff @(posedge CLK) ready_q <= ready;
+
+  // address and data, cleared only on a rising edge so an open row never moves
+  // The clear waits until ready has been low for a whole cycle. A reset falling
+  // just ahead of an edge reaches the clock gates later than it would reach a
+  // clear taken from RST_N, and the enables would then fire on word 0.
   always_ff @(posedge CLK) begin
-    if (!RST_N) begin
+    if (!ready && !ready_q) begin
       AQ <= '0;
       DQ <= '0;
     end else if (CS) begin

@@ -8,6 +8,7 @@ module lyssram_ctrl_bench;
 
   typedef enum int {IN_HIGH_PHASE, IN_LOW_PHASE} change_point_t;
   typedef enum int {NO_PULSE, PULSE_HIGH_PHASE, PULSE_LOW_PHASE} pulse_t;
+  typedef enum int {NO_RACE, RACE_GATES_EARLY, RACE_GATES_LATE} race_t;
 
   logic CLK = 1'b0;
   logic RST_N;
@@ -34,6 +35,13 @@ module lyssram_ctrl_bench;
   int seed = 32'h1d5a_0c37;
   realtime rise_time = -1.0;
   realtime edge_time = 0.0;
+  race_t race_pending = NO_RACE;
+  logic held_access, held_read, held_write;
+
+  // request taken at the last rising edge
+  bit taken_select, taken_write;
+  bit [3:0] taken_address;
+  bit [15:0] taken_data;
 
   function automatic int unsigned draw(input int unsigned range);
     return $unsigned($random(seed)) % range;
@@ -47,9 +55,9 @@ module lyssram_ctrl_bench;
   // outputs against the model
   task automatic check(input string where);
     checks += OUTPUTS;
-    if (AQ !== model.address)
+    if (model.registers_known && AQ !== model.address)
       fail($sformatf("%s: AQ %h, model %h", where, AQ, model.address));
-    if (DQ !== model.data)
+    if (model.registers_known && DQ !== model.data)
       fail($sformatf("%s: DQ %h, model %h", where, DQ, model.data));
     if (PCH_N !== model.expect_pch_n())
       fail($sformatf("%s: PCH_N %b, model %b", where, PCH_N, model.expect_pch_n()));
@@ -71,6 +79,17 @@ module lyssram_ctrl_bench;
   always @(DQ)
     if ($realtime != rise_time)
       fail($sformatf("DQ moved to %h away from a rising edge, WREN %b", DQ, WREN));
+
+  // an enable fires only on the request taken at its edge, looked at once the
+  // registers have settled
+  always @(posedge WLEN)
+    #0.01 if (!taken_select || AQ !== taken_address)
+      fail($sformatf("WLEN fired on AQ %h, request %b %h", AQ, taken_select, taken_address));
+
+  always @(posedge WREN)
+    #0.01 if (!taken_write || AQ !== taken_address || DQ !== taken_data)
+      fail($sformatf("WREN fired on AQ %h DQ %h, request %b %h %h", AQ, DQ, taken_write,
+                     taken_address, taken_data));
 
   // enables move only on clock edges
   always @(PCH_N or WLEN or SENSE or WREN)
@@ -95,6 +114,24 @@ module lyssram_ctrl_bench;
     set_reset(reset_n);
   endtask
 
+  // reset falling 0.3 ns ahead of the next rising edge
+  // A zero-delay run clears ready at once. For the late case the clock gates
+  // keep the request they held, as they do at the slow corner when the clear
+  // of ready, the gating term and the gate latch's setup take longer than that.
+  task automatic reset_race(input race_t race);
+    if (race == RACE_GATES_LATE) begin
+      held_access = controller.word_line_gate.GATE;
+      held_read = controller.sense_gate.GATE;
+      held_write = controller.write_gate.GATE;
+      force controller.precharge_gate.GATE = held_access;
+      force controller.word_line_gate.GATE = held_access;
+      force controller.sense_gate.GATE = held_read;
+      force controller.write_gate.GATE = held_write;
+    end
+    set_reset(1'b0);
+    race_pending = race;
+  endtask
+
   task automatic pulse_reset;
     bit level;
 
@@ -109,15 +146,30 @@ module lyssram_ctrl_bench;
   task automatic cycle(input bit reset_n, input bit select, input bit write_enable,
                        input bit [3:0] address, input bit [15:0] data,
                        input change_point_t change_point = IN_HIGH_PHASE,
-                       input pulse_t pulse = NO_PULSE);
+                       input pulse_t pulse = NO_PULSE, input race_t race = NO_RACE);
     cycles++;
     planned += POINTS_PER_CYCLE * OUTPUTS;
 
+    taken_select = CS;
+    taken_write = CS && WE;
+    taken_address = A;
+    taken_data = D;
     model.rise(RST_N, CS, WE, A, D);
     rise_time = $realtime;
     edge_time = $realtime;
     CLK = 1'b1;
-    #0.1 check("after rising edge");
+    if (race_pending == RACE_GATES_LATE) begin
+      model.gates_took(CS, WE);
+      #0.05;
+      release controller.precharge_gate.GATE;
+      release controller.word_line_gate.GATE;
+      release controller.sense_gate.GATE;
+      release controller.write_gate.GATE;
+      #0.05 check("after rising edge");
+    end else begin
+      #0.1 check("after rising edge");
+    end
+    race_pending = NO_RACE;
 
     if (pulse == PULSE_HIGH_PHASE) begin
       planned += OUTPUTS;
@@ -147,8 +199,14 @@ module lyssram_ctrl_bench;
     #0.1;
     if (change_point == IN_LOW_PHASE) apply(reset_n, select, write_enable, address, data);
     #0.1 check("after change in low phase");
-    #2.3 check("before rising edge");
-    #0.1;
+    if (race == NO_RACE) begin
+      #2.3 check("before rising edge");
+      #0.1;
+    end else begin
+      #2.1 reset_race(race);
+      #0.2 check("before rising edge");
+      #0.1;
+    end
   endtask
 
   task automatic idle(input int count, input bit reset_n = 1'b1);
@@ -184,6 +242,7 @@ module lyssram_ctrl_bench;
   endtask
 
   bit [15:0] words[16];
+  race_t races[2] = '{RACE_GATES_EARLY, RACE_GATES_LATE};
 
   initial begin
     // power-up in reset, requests held on
@@ -240,6 +299,18 @@ module lyssram_ctrl_bench;
     cycle(1'b0, 1'b1, 1'b1, 4'd12, 16'h3C3C, IN_LOW_PHASE);
     cycle(1'b1, 1'b0, 1'b0, 4'd12, 16'h3C3C);
     idle(2);
+
+    // reset falling just ahead of a write's edge, reaching the clock gates on
+    // either side of it, then released
+    foreach (races[i]) begin
+      write(4'd9, 16'h0990);
+      cycle(1'b1, 1'b1, 1'b1, 4'd5, 16'hBEEF, IN_HIGH_PHASE, NO_PULSE, races[i]);
+      cycle(1'b0, 1'b1, 1'b1, 4'd6, 16'h6006);
+      cycle(1'b0, 1'b0, 1'b0, 4'd7, 16'h7007);
+      cycle(1'b1, 1'b0, 1'b0, 4'd7, 16'h7007);
+      idle(2);
+      read(4'd5);
+    end
 
     // short reset pulses inside one phase, in an access and between accesses
     write(4'd1, 16'h8001);

@@ -11,35 +11,61 @@ module lyssram_ctrl_model;
   bit [3:0] address;
   bit [15:0] data;
 
-  // power-up; the address and data are not compared before the first edge
+  // accesses open at the last edge, and whether that edge has been seen
+  bit open_before;
+  bit open_before_known;
+  bit registers_known;
+
+  // power-up; the address and data are not compared before the second edge
   task automatic power_up;
     edges_released = 0;
     clock_high = 0;
     took_access = 0;
     took_read = 0;
     took_write = 0;
+    open_before_known = 0;
+    registers_known = 0;
   endtask
 
   // rising edge, inputs as they stood before it
+  // The address and data clear only at an edge where accesses were shut both
+  // now and at the edge before, so a reset that falls just ahead of an edge
+  // never clears them under an access that the clock gates still let through.
   task automatic rise(input bit reset_n, input bit select, input bit write_enable,
                       input bit [3:0] a, input bit [15:0] d);
-    bit granted;
+    bit open_now, granted;
 
-    granted = select && edges_released >= 2;
+    open_now = edges_released >= 2;
+    granted = select && open_now;
     took_access = granted;
     took_read = granted && !write_enable;
     took_write = granted && write_enable;
 
-    if (reset_n) begin
-      if (edges_released < 2) edges_released++;
-      if (select) address = a;
-      if (select && write_enable) data = d;
-    end else begin
-      edges_released = 0;
+    if (!open_now && open_before_known && !open_before) begin
       address = '0;
       data = '0;
+      registers_known = 1;
+    end else begin
+      if (select) address = a;
+      if (select && write_enable) data = d;
+    end
+    open_before = open_now;
+    open_before_known = 1;
+
+    if (reset_n) begin
+      if (edges_released < 2) edges_released++;
+    end else begin
+      edges_released = 0;
     end
     clock_high = 1;
+  endtask
+
+  // a reset that fell just ahead of the last edge reached the clock gates only
+  // after it, so they took the request as if the controller were still open
+  task automatic gates_took(input bit select, input bit write_enable);
+    took_access = select;
+    took_read = select && !write_enable;
+    took_write = select && write_enable;
   endtask
 
   // falling edge
@@ -49,7 +75,7 @@ module lyssram_ctrl_model;
 
   // reset asserted or released between edges
   // A reset stops the next access at once, but the address and data clear only
-  // on the next rising edge, so a row still closing after the falling edge stays put.
+  // on a later rising edge, so a row still closing after the falling edge stays put.
   task automatic reset_change(input bit reset_n);
     if (!reset_n) edges_released = 0;
   endtask

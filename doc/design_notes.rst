@@ -270,3 +270,71 @@ Memory of the last decision at ss, 1.08 V and 105 C
    previous 0. The second search now spans 0.3 fF either side of the first answer. It measures a
    shift of 5.28 mV there, against 1.3 mV at tt, so a single read at that crossing carries a
    bias of about 2.6 mV from the previous decision. The latch resolves in 741 ps there.
+
+Model
+-----
+
+Wiring counted twice in the block runs
+   The first block runs loaded the schematic sense amplifier, whose devices carry the kit's
+   allowance for wiring in their overlap capacitance (pre_layout=1), with the extracted wire
+   capacitors as well. At sf_cold the block resolved a 20 mV split in 651 ps with the loads
+   lumped to ground and 677 ps with each capacitor between its own nets, against 567 ps for
+   the extracted column. The block runs now take the drawn diffusions and pre_layout=0 from the
+   matching extracted devices and keep every extracted capacitor between the nets that it
+   joins, which gave 597 ps.
+
+Balance point moved by the last decision
+   At ss_cold the split at the end of the sample was -6.3 mV with no input, because the
+   equalizer leaves part of the previous decision, and a fit run aimed at 5 mV came out at
+   0.002 mV. The model bench now measures the split with no input first and places every fit
+   and sensitivity run relative to that balance point.
+
+Word line of the slice still open at the sample end
+   The slice runs first drove the weak word line from a kit buffer on the low supply, which
+   was too slow to close it before the sample ended. At tt the bitlines split by 20 mV but the
+   latch nodes held 11.5 mV, and the model read 5.9% fast. At ss_cold a 70 ps pulse never rose.
+   The word line now comes from an inverter on the low supply driven by a full-swing input, so
+   it opens before the precharge lets go and closes before the sample ends, as in the macro.
+   The error at tt fell to 1.2%.
+
+A balanced fit point never resolved
+   Under the planted pair-length fault at ss_cold a sensitivity run held at the balance point
+   did not resolve within the run, and its failed timing measure voided the whole deck. Only
+   the fit runs are timed now.
+
+ngspice details met in the model bench
+   ``.noise`` needs an AC value on its input source. A vector made with ``let`` during a run
+   is lost at ``destroy all`` unless it was first declared in the constant plot. A batch deck
+   with no analysis reports that no simulation ran, so the noise deck carries a ``.op``.
+
+Controller flow
+---------------
+
+Derate in two commands
+   ``set_timing_derate -early 0.95 -late 1.05`` stopped the flow with STA-0110, because
+   OpenSTA takes one of the two in each command. The constraints give two commands.
+
+Data late against the write enable at the slow corner
+   The first routed controller delivered DQ 0.357 ns after WREN at the slow corner, against a
+   budget of 335 ps taken from the core at ff_hot. A fast corner's budget had been applied to
+   the slow controller, and the flow's output buffers added their own delay. The outputs now
+   have no buffers of their own (BUFFER_PORTS_ARGS = -inputs), and each timing corner takes
+   the matched delay of its own process and supply.
+
+The fastest ff is the cold one
+   The core's matched delay at ff is shortest at -40 C (292 ps), not at ff_hot (335 ps), so
+   the phases bench is run at both temperature ends for the budget.
+
+Flow metrics report skipped
+   CS gates the clock ahead of the reference pins of AQ and DQ, and the flow's own
+   ``report_checks -from`` is known to hang on such a design, so the flow runs with
+   SKIP_REPORT_METRICS = 1. A run without it was not tried.
+
+Controller reset with the clock stopped
+   AQ and DQ clear only on a rising edge, so with RST_N low and the clock stopped low from
+   power-up they stay unknown (60 bits over the three samples of the reset test). A clear
+   through a latch open while CLK is low made every output known, but the core closes a write's
+   word line only after WLEN falls. A reset during a write to word 6 then cleared the address at
+   the falling edge and moved the still open row through word 4 to word 0, and the pattern
+   bench at tt read 14 bits wrong. The clear was returned to the rising edge, the controller
+   bench now checks that AQ and DQ move only on a rising edge, and logic_reset stays unmet.

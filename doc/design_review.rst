@@ -31,13 +31,14 @@ Faults of the first review
      - high
      - The NMOS pair is sized for the offset from the kit's mismatch coefficients, C_L is
        carried into every budget, and OUT and OUTB carry equal loads.
-     - offset bench (sa_offset); the model comparison is covered later
+     - offset bench (sa_offset); model bench (model_agreement, the offset sigma from the
+       sensitivity of each matched pair)
    * - R3
      - Clock gates fed from registered CS and WE pulse one cycle late, so every access lands
        on the next address.
      - high
      - Each clock gate takes the unregistered request and its own latch registers it.
-     - pattern bench; the controller bench is covered later
+     - pattern bench; controller bench (logic_bench)
    * - R4
      - With no one-shot, word line and pass gates reopen every two tap delays through the
        high phase, and a powered latch writes its decision back into the cell.
@@ -86,8 +87,8 @@ Faults of the first review
      - medium
      - A reset-release flag holds every clock gate, and the address and data flip-flops
        reset synchronously.
-     - pattern bench (reset during a write); the reset test of the controller bench is
-       covered later
+     - pattern bench (reset during a write); controller bench (logic_bench, with resets
+       during writes and reads, and address and data allowed to move only on a rising edge)
    * - R12
      - A static detector cannot trip at 10% of VDD.
      - low

@@ -1,0 +1,266 @@
+lyssram datasheet
+=================
+
+lyssram is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2, built from sg13_lv
+devices only. It is meant for an always-on register file and runs from 1.08 V to 1.32 V over
+-40 C to 105 C. A read completes in under 5 ns from the rising clock edge at every corner.
+
+Each of the 16 columns has its own sense amplifier, a sample-isolated regenerative latch.
+The two latch nodes are equalized, PMOS pass gates sample the bitline split onto the latch's
+own capacitance, and the latch is powered only after the pass gates have closed and the word
+line is down. The bitlines never see the latch's rail-to-rail swing. The core sequences
+itself through interlocks that wait for a replica word line, so no internal ordering rests on
+a race between two synthesized paths.
+
+The macro consists of a controller in the kit's standard cells (lyssram_ctrl, on its own
+supply VDDC) and the core (lyssram_core, on VDD): the decoder with its replica word line, the
+phase generator with the trimmed delay line, and 16 columns of 16 bitcells with precharge,
+write driver, sense amplifier and output latch.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Clock. An access starts on the rising edge, and the core returns to precharge on the
+       falling edge.
+   * - RST_N
+     - in
+     - Reset, active low. Holds every core enable off.
+   * - CS
+     - in
+     - Chip select, sampled at the rising edge.
+   * - WE
+     - in
+     - Write enable, sampled with CS.
+   * - A[3:0]
+     - in
+     - Word address.
+   * - D[15:0]
+     - in
+     - Write data.
+   * - TRIM[1:0]
+     - in
+     - Static sense-timing trim. Tie to 01, the code chosen at typical and held at every
+       corner.
+   * - Q[15:0]
+     - out
+     - Read data, held until the next read.
+   * - VDD
+     - supply
+     - Core supply, 1.08 V to 1.32 V.
+   * - VDDC
+     - supply
+     - Controller supply, at the same voltage as VDD.
+   * - VSS
+     - supply
+     - Ground.
+
+Operation
+---------
+
+CS, WE, A and D are sampled at the rising edge of CLK. The controller registers the address
+and the data, and its four latch-based clock gates issue the core enables PCH_N, WLEN, SENSE
+and WREN for the high phase of the clock. A deselected cycle (CS low) leaves the core in
+precharge and Q unchanged.
+
+On a read, the word line opens once precharge is off and the registered address has passed
+the core's matched delay. The delay line, set by TRIM, closes the word line after the chosen
+window, the pass gates close when the replica word line falls, and the latch is then powered
+and resolves. The output latch takes the result and drives Q, which holds through writes and
+deselected cycles until the next read. On the falling edge the output latch closes, the sense
+amplifier is unpowered and equalized, and the bitlines are precharged.
+
+On a write, the write driver pulls BL or BLB low before the word line opens and keeps it low
+until the replica word line confirms that the word line has closed after the falling edge.
+Precharge turns on only after the write drivers are off.
+
+::
+
+   CLK     ___/~~~~~~~~~~~~~~~~\________________/~~~~~~~~~~~~~~~~\______
+   CS,WE   ==X== read ==X=====================X== write =X===============
+   A, D    ==X== addr ==X=====================X= addr,data X=============
+   WLEN    ___/~~~~~~~~~~~~~~~~\________________/~~~~~~~~~~~~~~~~\______
+   SENSE   ___/~~~~~~~~~~~~~~~~\_____________________________________
+   WREN    _____________________________________/~~~~~~~~~~~~~~~~\______
+   Q       ==== old ==========X===== new (held) ==========================
+              |<-- t_access -->|
+
+RST_N asserts the controller's reset-release flag at once and releases it through two
+flip-flops, and the clock gates sample the flag while the clock is low. The first access after
+reset may therefore start on the third rising edge after RST_N rises. A reset that falls
+during an access lets that access finish on its own row.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - VDD, VDDC
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Clock period (as simulated)
+     - 10 ns
+     -
+     -
+   * - TRIM[1:0]
+     -
+     - 01
+     -
+
+The five sign-off corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V,
+105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C). The slow and fast corners also
+take the kit's worst and best resistor, capacitor and bipolar models.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Read access
+-----------
+
+.. image:: access_by_corner.png
+   :alt: read access at each corner, at -40 C and at 105 C
+
+The access bench runs three cycles of the whole macro, with the controller on transistors
+and the extracted slice in every column, and measures from the rising clock edge to Q at half
+of VDD. Each corner is run at both ends of the temperature range. The slowest access is at ss,
+1.08 V and 105 C, where the cell read current and the word-line drive are both lowest. The
+two temperatures differ by at most 0.18 ns at any corner.
+
+ACCESS_TABLE
+
+Read energy and supply current
+------------------------------
+
+The energy bench feeds each block group of the core from its own supply and averages two
+reads of a checkerboard at tt, 1.2 V and 27 C, with trim code 01 and the extracted slice in
+every column. Each read flips all 16 outputs.
+
+ENERGY_TABLE
+
+The read_current row reads a checkerboard at 10 MHz on the core supply, controller excluded.
+At 13.73 uA it is 37% over its limit. The timing chain draws as much as all 16 columns,
+because seven phase lines run the width of the macro and the delay line switches on every
+read. The columns draw 680 fJ because the latch split at code 01 is 255 mV at tt, about
+two and a half times what the sense amplifier needs. A cell with about half the present read
+current would let a full-height word line split the bitlines by about 100 mV.
+
+Standby current with the clock stopped is 42.5 nA at tt and 27 C. At ff, 1.32 V and 105 C it
+is 4.16 uA, four times the stretch goal of 1 uA. On the previous build, on the schematic
+column, the controller drew 1.75 uA of 3.71 uA there.
+
+Sense amplifier
+---------------
+
+The sense amplifier samples the bitline split through PMOS pass gates onto its two latch
+nodes, which start every read from VDD. The pass gates close when the replica word line falls,
+and the latch is then powered (PWR) and regenerates. Its offset is referred to the split that
+a cell supplies. In the offset bench a charge step lands on one bitline of the column's own
+precharged and equalized pair, so anything that the sense amplifier does to its bitlines
+counts as offset.
+
+.. image:: offset_spread.png
+   :alt: histogram of the input-referred offset of 40 mismatch samples at tt
+
+OFFSET_FIGURES
+
+The model (``model/sense.py``) predicts the resolution time from a split dV as
+t0 + tau ln(VDD / (2 dV)), from PWR until the latch nodes are 90% of VDD apart. Its tau and
+t0 are fitted at each corner from runs of the sense amplifier and output latch on the
+column's drawn loads, at splits of 5, 10, 40 and 80 mV, so the 20 mV point is a prediction.
+The model_agreement row compares that prediction with the extracted column read from a 20 mV
+split at the same corner.
+
+.. image:: model_resolution.png
+   :alt: resolution time against split, model and transistors, at tt and ss_cold
+
+MODEL_TABLE
+
+The misread probability of one column at a 60 mV split takes the offset sigma from a
+sensitivity run of each matched pair (NMOS pair, PMOS pair and pass gates, each device stepped
+in threshold, width and length and weighted by the kit's mismatch sigmas), the systematic
+offset of the drawn loads against the worse data value, and the input-referred noise of the
+sampling network and the powered latch. The noise is an estimate from .noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient. A read also
+counts as a miss when what is left of the split after offset and noise is too small to
+resolve before Q is due, which the model takes as 2.75 ns after PWR (the 5 ns access limit
+less 1.85 ns from the clock to PWR and 0.40 ns for the output latch). At 60 mV that term is
+negligible at every corner. The sensitivity sigma at tt is 9.09 mV, 7% above the 8.51 mV of
+the 40 mismatch samples, which is within the sampling error of 40 samples (about 11%).
+
+Trim
+----
+
+TRIM[1:0] selects one of four taps of the delay line, and so the length of the sample
+window. The trim search (the trim bench at tt) reads the latch split at the end of the sample
+and the kickback for each code on the whole macro. It chooses the shortest code that has a
+shorter and a longer neighbour and whose split at tt is at least six offset sigmas (6 x 12 mV,
+the limit of the offset row) plus the kickback, divided by 0.75. The 0.75 is the ratio of the
+split at fs_hot, the corner with the smallest split, to the split at tt (0.77), rounded down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25
+
+   * - Code
+     - Latch split at tt
+     - Kickback at tt
+   * - 00
+     - 178 mV
+     - 11.0 mV
+   * - 01 (chosen)
+     - 255 mV
+     - 10.1 mV
+   * - 10
+     - 300 mV
+     - 9.7 mV
+   * - 11
+     - 337 mV
+     - 9.4 mV
+
+Code 01 leaves a margin of 146 mV over the rule. Every macro bench holds it, and the
+trim_code row fails if the search and the benches disagree. The taps_rising row keeps the four
+windows at least 10 ps apart. At ff, 1.32 V and -40 C, a crossing outside the five corners,
+the smallest step is 9.21 ps, and the windows still rise in order.
+
+Layout
+------
+
+.. image:: lyssram_column.png
+   :alt: the column slice, drawn on its side, bitcells on the left
+
+The column slice (lyssram_column) is drawn under the kit's ordinary logic rules: 16
+bitcells, the precharge with its equalizer, the write driver, the sense amplifier and the
+output latch. It is 2.80 um by 76.6 um, 214.45 um2, and is shown on its side. The
+sense-amplifier pair is mirrored about its centre line. BL and BLB carry 13.24 and 13.27 fF
+of wiring, and OUT and OUTB 3.95 and 3.96 fF. The slice passes the kit's KLayout DRC and
+netgen LVS (130 devices), and its capacitance-only extraction (85.7 fF of wiring) is what
+every row marked extracted simulates, inside the schematic macro. The decoder, the phase
+generator, the delay line and the controller are not drawn.
+
+CONTROLLER_SECTION
+
+Unmet rows
+----------
+
+UNMET_SECTION

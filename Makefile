@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlist ctrl ctrl-bench core benches layout picture rules sim test flow crossings clean
+.PHONY: all netlist ctrl ctrl-bench core benches layout picture rules sim test flow plots crossings clean
 
 all: netlist ctrl core benches layout
 
@@ -109,6 +109,12 @@ test: build/python.stamp rules
 # controller through the kit's stock OpenROAD flow, routed and timed at slow and fast
 flow:
 	python3 -m measure.flow build/flow
+
+# the datasheet's plots, from the output of a whole signoff run of signoff/lyssram.toml
+SIGNOFF_OUT ?= build/signoff/lyssram
+plots:
+	python3 scripts/datasheet_plots.py $(SIGNOFF_OUT) --out doc
+	python3 scripts/plot_model.py $(SIGNOFF_OUT)/spec/model
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all

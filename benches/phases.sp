@@ -1,5 +1,6 @@
 lyssram phase generator with one column, write 1, read, write 0, read
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/lyssram_buffer.spice
 .include $ROOT/spice/lyssram_column.spice
 
 * supplies ramp up from zero, so the run starts from power-up with every input low
@@ -18,11 +19,40 @@ xdrive_wlen WLEN ACCESS_SOURCE VBENCH 0 sg13g2_buf_1
 xdrive_sense SENSE SENSE_SOURCE VBENCH 0 sg13g2_buf_1
 xdrive_wren WREN WREN_SOURCE VBENCH 0 sg13g2_buf_1
 
+* the core's input buffers behind the pins, and the wire to them, as in the macro
+xbuffer_pch_n PCH_N PCH_N_CORE VDD 0 lyssram_buffer
+xbuffer_wlen WLEN WLEN_CORE VDD 0 lyssram_buffer
+xbuffer_sense SENSE SENSE_CORE VDD 0 lyssram_buffer
+xbuffer_wren WREN WREN_CORE VDD 0 lyssram_buffer
+cwire_pch_n PCH_N 0 3f
+cwire_wlen WLEN 0 3f
+cwire_sense SENSE 0 3f
+cwire_wren WREN 0 3f
+
 * registered data, one flop delay after the edge
 vsource_d D_SOURCE 0 pwl(0 0 2.25n 0 2.3n {vdd} 22.25n {vdd} 22.3n 0)
-xdrive_d D D_SOURCE VBENCH 0 sg13g2_buf_1
+xdrive_d DQ D_SOURCE VBENCH 0 sg13g2_buf_1
+xbuffer_dq DQ D VDD 0 lyssram_buffer
 
-xphase PCH_N WLEN SENSE WREN RWL TAP DLY_IN WLE PCHI_N WRI EQUALIZE SMP_N PWR PWR_N OLE VDD 0 lyssram_phase_gen
+* registered address into a second decoder, with WLE held low so that no row opens
+* the sequence 0 1 0 2 0 3 1 2 1 3 2 3 0 on A1 A0 and on A3 A2 moves every
+* predecoded line both ways from each of its inputs, one step every 2 ns from 3 ns
+vsource_a0 A0_SOURCE 0 pwl(0 0 3n 0 3.05n {vdd} 5n {vdd} 5.05n 0 11n 0 11.05n {vdd} 15n {vdd} 15.05n 0
++ 17n 0 17.05n {vdd} 21n {vdd} 21.05n 0 23n 0 23.05n {vdd} 25n {vdd} 25.05n 0)
+vsource_a1 A1_SOURCE 0 pwl(0 0 7n 0 7.05n {vdd} 9n {vdd} 9.05n 0 11n 0 11.05n {vdd} 13n {vdd} 13.05n 0
++ 15n 0 15.05n {vdd} 17n {vdd} 17.05n 0 19n 0 19.05n {vdd} 25n {vdd} 25.05n 0)
+xdrive_aq0 AQ0 A0_SOURCE VBENCH 0 sg13g2_buf_1
+xdrive_aq1 AQ1 A1_SOURCE VBENCH 0 sg13g2_buf_1
+xdrive_aq2 AQ2 A0_SOURCE VBENCH 0 sg13g2_buf_1
+xdrive_aq3 AQ3 A1_SOURCE VBENCH 0 sg13g2_buf_1
+xbuffer_aq0 AQ0 A0 VDD 0 lyssram_buffer
+xbuffer_aq1 AQ1 A1 VDD 0 lyssram_buffer
+xbuffer_aq2 AQ2 A2 VDD 0 lyssram_buffer
+xbuffer_aq3 AQ3 A3 VDD 0 lyssram_buffer
+xaddress A0 A1 A2 A3 0 IDLE0 IDLE1 IDLE2 IDLE3 IDLE4 IDLE5 IDLE6 IDLE7 IDLE8 IDLE9 IDLE10 IDLE11 IDLE12 IDLE13
++ IDLE14 IDLE15 IDLE_REPLICA VDD 0 lyssram_decoder
+
+xphase PCH_N_CORE WLEN_CORE SENSE_CORE WREN_CORE RWL TAP DLY_IN WLE PCHI_N WRI EQUALIZE SMP_N PWR PWR_N OLE VDD 0 lyssram_phase_gen
 xdelay DLY_IN TRIM0 TRIM1 TAP VDD 0 lyssram_delay_line
 
 * decoder stand-in: the selected row and the replica row
@@ -85,7 +115,9 @@ cwire_q Q 0 5f
 .control
 set num_threads=1
 save v(VDD) v(PCH_N) v(WLEN) v(SENSE) v(WREN) v(WLE) v(WL) v(RWL) v(TAP) v(PCHI_N) v(WRI) v(EQUALIZE) v(SMP_N) v(PWR) v(PWR_N) v(OLE) v(Q)
-+ v(xcolumn.BL) v(xcolumn.BLB)
++ v(xcolumn.BL) v(xcolumn.BLB) v(DQ) v(D) v(xcolumn.xwrite.DATA_N)
++ v(AQ0) v(AQ1) v(AQ2) v(AQ3) v(A2) v(A3) v(xaddress.A2_N) v(xaddress.A3_N)
++ v(xaddress.LOW0) v(xaddress.LOW1) v(xaddress.LOW2) v(xaddress.LOW3)
 tran 5p 42n 0 50p uic
 
 let supply = v(VDD)[length(time) - 1]
@@ -94,6 +126,8 @@ let low = 0.1 * supply
 let last = length(time) - 1
 let order_errors = 0
 let missing = 0
+let wlen_to_wle = 1
+let wren_to_wri = 1
 
 * edges counted on the sampled waveform, one access at a time
 let tw = time[1,last]
@@ -151,6 +185,9 @@ foreach edge 12e-9 32e-9
   if found eq 0
     let missing = missing + 1
   end
+  if (t_wle - t_wlen) lt wlen_to_wle
+    let wlen_to_wle = t_wle - t_wlen
+  end
 
   * interlocks of the read
   let order_errors = order_errors + (t_smp lt t_eq_off) + (t_pch_off lt t_smp) + (t_wle lt t_pch_off)
@@ -180,7 +217,6 @@ foreach edge 12e-9 32e-9
     let t_pch_on_ps = (t_pch_on - fall) * 1e12
     let smp_to_pch_ps = (t_pch_off - t_smp) * 1e12
     let ole_gap_ps = (t_ole - t_pwr) * 1e12
-    let wlen_to_wle_ps = (t_wle - t_wlen) * 1e12
     echo t_eq_off_ps = $&t_eq_off_ps
     echo t_smp_ps = $&t_smp_ps
     echo t_pch_off_ps = $&t_pch_off_ps
@@ -198,7 +234,6 @@ foreach edge 12e-9 32e-9
     echo t_pch_on_ps = $&t_pch_on_ps
     echo smp_to_pch_ps = $&smp_to_pch_ps
     echo ole_gap_ps = $&ole_gap_ps
-    echo wlen_to_wle_ps = $&wlen_to_wle_ps
   end
 end
 
@@ -209,6 +244,8 @@ foreach edge 2e-9 22e-9
   let stop = $edge + 10e-9
   let t_wren = -1
   let t_wri = -1
+  let t_wlen = -1
+  let t_wle = -1
   let t_pch_off = -1
   let t_bitline = -1
   let t_wl = -1
@@ -217,6 +254,8 @@ foreach edge 2e-9 22e-9
   let t_pch_on = -1
   meas tran t_wren when v(WREN)=$&half rise=1 from=$&rise to=$&fall
   meas tran t_wri when v(WRI)=$&half rise=1 from=$&rise to=$&fall
+  meas tran t_wlen when v(WLEN)=$&half rise=1 from=$&rise to=$&fall
+  meas tran t_wle when v(WLE)=$&half rise=1 from=$&rise to=$&fall
   meas tran t_pch_off when v(PCHI_N)=$&half rise=1 from=$&rise to=$&fall
   if $edge lt 20e-9
     meas tran t_bitline when v(xcolumn.BLB)=$&half fall=1 from=$&rise to=$&fall
@@ -229,8 +268,15 @@ foreach edge 2e-9 22e-9
   meas tran t_pch_on when v(PCHI_N)=$&half fall=1 from=$&fall to=$&stop
   let found = (t_wri gt 0) and (t_pch_off gt 0) and (t_bitline gt 0) and (t_wl gt 0) and (t_wren gt 0)
   let found = found and (t_wl_closed gt 0) and (t_wri_off gt 0) and (t_pch_on gt 0)
+  let found = found and (t_wlen gt 0) and (t_wle gt 0)
   if found eq 0
     let missing = missing + 1
+  end
+  if (t_wle - t_wlen) lt wlen_to_wle
+    let wlen_to_wle = t_wle - t_wlen
+  end
+  if (t_wri - t_wren) lt wren_to_wri
+    let wren_to_wri = t_wri - t_wren
   end
 
   * interlocks of the write
@@ -245,15 +291,87 @@ foreach edge 2e-9 22e-9
     let t_wri_ps = (t_wri - rise) * 1e12
     let t_write_wl_ps = (t_wl - rise) * 1e12
     let wri_to_wl_ps = (t_wl - t_wri) * 1e12
-    let wren_to_wri_ps = (t_wri - t_wren) * 1e12
     let t_wri_off_ps = (t_wri_off - fall) * 1e12
     echo t_wri_ps = $&t_wri_ps
     echo t_write_wl_ps = $&t_write_wl_ps
     echo wri_to_wl_ps = $&wri_to_wl_ps
-    echo wren_to_wri_ps = $&wren_to_wri_ps
     echo t_wri_off_ps = $&t_wri_off_ps
   end
 end
+
+* matched delays from the pins, shortest of the four accesses
+let wlen_to_wle_ps = wlen_to_wle * 1e12
+let wren_to_wri_ps = wren_to_wri * 1e12
+echo wlen_to_wle_ps = $&wlen_to_wle_ps
+echo wren_to_wri_ps = $&wren_to_wri_ps
+
+* address pin to the last line it moves where WLE meets it: the predecoded
+* lines at the row gates, and A2 and A3 both ways at the gated predecoder
+* Every crossing of half the supply is taken from the samples, because a line
+* that glitches and settles late counts, and a quiet line must not stop the run.
+let t_before = time[0,last - 1]
+let t_after = time[1,last]
+let aq_to_row = 0
+foreach edge 3e-9 5e-9 7e-9 9e-9 11e-9 13e-9 15e-9 17e-9 19e-9 21e-9 23e-9 25e-9
+  let start = $edge
+  let stop = $edge + 1.9e-9
+  let t_pin = 1
+  foreach pin AQ0 AQ1 AQ2 AQ3
+    let wave = v($pin)
+    let before = wave[0,last - 1]
+    let after = wave[1,last]
+    let crossing = t_before + (half - before) * (t_after - t_before) / (after - before + (after eq before))
+    let hit = ((before gt half) ne (after gt half)) * (crossing gt start) * (crossing lt stop)
+    let t_pin = min(t_pin, vecmin(hit * crossing + (1 - hit)))
+  end
+  let t_settled = 0
+  foreach line A2 A3 xaddress.A2_N xaddress.A3_N xaddress.LOW0 xaddress.LOW1 xaddress.LOW2 xaddress.LOW3
+    let wave = v($line)
+    let before = wave[0,last - 1]
+    let after = wave[1,last]
+    let crossing = t_before + (half - before) * (t_after - t_before) / (after - before + (after eq before))
+    let hit = ((before gt half) ne (after gt half)) * (crossing gt start) * (crossing lt stop)
+    let t_settled = max(t_settled, vecmax(hit * crossing))
+  end
+  if (t_pin lt stop) and (t_settled gt t_pin)
+    let aq_to_row = max(aq_to_row, t_settled - t_pin)
+  else
+    let missing = missing + 1
+  end
+end
+
+* data pin to the write driver's pull-down gates, D and its inverse
+let dq_to_driver = 0
+foreach edge 2.25e-9 22.25e-9
+  let start = $edge
+  let stop = $edge + 1.9e-9
+  let t_pin = -1
+  meas tran t_pin when v(DQ)=$&half cross=1 from=$&start to=$&stop
+  let t_settled = 0
+  foreach line D xcolumn.xwrite.DATA_N
+    let wave = v($line)
+    let before = wave[0,last - 1]
+    let after = wave[1,last]
+    let crossing = t_before + (half - before) * (t_after - t_before) / (after - before + (after eq before))
+    let hit = ((before gt half) ne (after gt half)) * (crossing gt start) * (crossing lt stop)
+    let t_settled = max(t_settled, vecmax(hit * crossing))
+  end
+  if (t_pin gt start) and (t_settled gt t_pin)
+    let dq_to_driver = max(dq_to_driver, t_settled - t_pin)
+  else
+    let missing = missing + 1
+  end
+end
+
+* latest arrival after the enable's pin that the core still meets
+let aq_to_row_ps = aq_to_row * 1e12
+let dq_to_driver_ps = dq_to_driver * 1e12
+let aq_budget_ps = wlen_to_wle_ps - aq_to_row_ps
+let dq_budget_ps = wren_to_wri_ps - dq_to_driver_ps
+echo aq_to_row_ps = $&aq_to_row_ps
+echo dq_to_driver_ps = $&dq_to_driver_ps
+echo aq_budget_ps = $&aq_budget_ps
+echo dq_budget_ps = $&dq_budget_ps
 
 * every phase back at idle after the last access
 let idle_errors = (v(PCHI_N)[last] gt half) + (v(WRI)[last] gt half) + (v(EQUALIZE)[last] lt half)

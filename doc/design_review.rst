@@ -120,8 +120,9 @@ Cases of the second reading
        the previous row for most of the sample.
      - high
      - The flow script must hold AQ and DQ inside the core's matched delay after WLEN and
-       WREN at both timing corners.
-     - not built yet, listed as pending
+       WREN at both timing corners, less the core's own path from each pin to its use.
+     - flow bench (flow_setup counts the slack of AQ against WLEN and DQ against WREN);
+       phases bench (aq_budget_ps, dq_budget_ps)
    * - N3
      - After a long stop with the clock high, a late WLEN reopens the word line once SENSE
        has cleared the sample-done latch, onto a bitline that leakage pulled low.

@@ -248,3 +248,48 @@ V1, V2 and V6 used the schematic column with estimated wire loads (8 fF on each 
        from the previous decision, and 2.6 mV at ss, 1.08 V and 105 C (a crossing). It fails
        no row.
      - offset bench (memory_mv printed with every seed)
+
+Review of the changes
+---------------------
+
+The changes to the plan that the first build and the column slice brought (the cases C1, N4
+and V1 to V6 above, the controller's reset as built, the timing rule between the controller
+and the core, and the model's assumptions) were written up and reviewed from the
+specification, the plan and that write-up alone, in the same way as the plan. The review ran
+no simulation. Its figures are hand arithmetic on the numbers in those documents, and its
+cell delays are estimates. Each finding was then worked through the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The read energy no longer closes. A 255 mV latch split at code 01, latch nodes
+       recharged from mid-supply to VDD on every read and the tail hold add about 190 fJ to
+       the plan's 1194 fJ, and the smaller pass gates save at most 86 fJ. That is 10.5 to
+       10.9 uA at 10 MHz before the wider decoder is counted.
+     - high
+     - None in this change. The measured figure, 13.73 uA at tt (1641 fJ a read in the
+       energy bench), is worse than the estimate, and the row stays unmet with its attempts.
+       The next lever is a cell read current about half the present one, so that the split
+       comes down toward the 116 mV that the trim rule needs.
+     - read_current row (unmet, listed as pending), energy bench
+   * - W2
+     - The controller's timing rule granted AQ and DQ the whole matched delay after WLEN or
+       WREN, leaving out the core's input buffers, the predecoder and the write driver's input
+       stage. A DQ bit 620 ps after WREN at ss would pass with 41 ps of slack and still reach
+       the write driver after WRI. The rule also paired corners on the assumption of one
+       supply, while VDDC is a pin of its own.
+     - medium
+     - The phases bench times every path from the core's pins through the core's buffers.
+       AQ is held to WLEN to WLE less AQ to the row gates, and DQ to WREN to WRI less DQ to the
+       write driver's data inverter, the shortest over both temperatures at each timing
+       corner: AQ 973 ps and DQ 579 ps at the slow corner, AQ 372 ps and DQ 260 ps at the fast
+       one. VDDC must be at the same voltage as VDD, as the datasheet states.
+     - flow bench (flow_setup, DQ binds at both corners), phases bench (aq_budget_ps,
+       dq_budget_ps)

@@ -156,7 +156,27 @@ The energy bench feeds each block group of the core from its own supply and aver
 reads of a checkerboard at tt, 1.2 V and 27 C, with trim code 01 and the extracted slice in
 every column. Each read flips all 16 outputs.
 
-ENERGY_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Block group
+     - Energy a read
+   * - Columns: bitcells, precharge, write drivers, sense amplifiers, output latches and Q
+       loads
+     - 680 fJ
+   * - Timing: phase generator, delay line and the seven phase lines
+     - 656 fJ
+   * - Rows: decoder, word line and replica word line
+     - 258 fJ
+   * - Core input buffers
+     - 47 fJ
+   * - Total
+     - 1641 fJ
+
+The figures come from a ``signoff sim`` run of the energy bench at tt on the build whose CI
+run is named under Results. At 10 MHz, 1641 fJ a read is 13.7 uA from 1.2 V, which matches the
+read_current row.
 
 The read_current row reads a checkerboard at 10 MHz on the core supply, controller excluded.
 At 13.73 uA it is 37% over its limit. The timing chain draws as much as all 16 columns,
@@ -258,7 +278,55 @@ netgen LVS (130 devices), and its capacitance-only extraction (85.7 fF of wiring
 every row marked extracted simulates, inside the schematic macro. The decoder, the phase
 generator, the delay line and the controller are not drawn.
 
-CONTROLLER_SECTION
+Controller
+----------
+
+The controller (``rtl/lyssram_ctrl.sv``) is synthesized by Yosys to the kit's standard cells
+and runs on VDDC, which must be at the same voltage as VDD. It holds the address and data
+flip-flops, the two reset-release flip-flops and four of the kit's latch-based clock gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Check
+     - Figure
+     - Run
+   * - Failed checks of the self-checking testbench (logic_bench)
+     - CTRL_FAILURES
+     - ctrl bench, Icarus, CTRL_CHECKS
+   * - Unknown outputs after reset (logic_reset)
+     - CTRL_UNKNOWNS
+     - ctrl bench, reset test in Icarus
+   * - Routing violations (flow_route)
+     - FLOW_ROUTE
+     - flow bench, the kit's OpenROAD flow
+   * - Worst setup slack, slow and fast corners, 5% derate (flow_setup)
+     - FLOW_SETUP
+     - flow bench
+   * - Worst hold slack, slow and fast corners, 5% derate (flow_hold)
+     - FLOW_HOLD
+     - flow bench
+
+The testbench drives random and directed sequences of CS, WE, A and D from a fixed seed:
+power-up in reset with a request held, back-to-back writes and reads, alternating writes and
+reads, deselected cycles with the inputs moving, and resets during a write, during a read and
+in the low phase. A reference model, written from the cycle behaviour and not from the RTL,
+predicts every output, and all six outputs are compared eight times a cycle. AQ and DQ may move
+only on a rising edge, so an open word line never moves to another row.
+
+The reset test counts unknown outputs after reset with the clock running and with the clock
+stopped low from power-up. With the clock stopped, AQ and DQ stay unknown, because they clear
+only on a rising edge, and the row is not met. The enables are low in that state, so the core
+stays in precharge and no access starts.
+
+The flow places and routes the controller with a 10 ns clock and times it at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5% derate.
+Inputs may arrive up to 6 ns after the rising edge and may change at the edge itself. AQ must
+reach the core within 973 ps (slow) or 372 ps (fast) of WLEN rising, and DQ within 579 ps or
+260 ps of WREN rising. These budgets are the core's matched delay from WLEN to WLE and from WREN
+to WRI, less the core's own path from the AQ pin to the row gates and from the DQ pin to the
+write driver (phases bench, shortest over -40 C and 105 C at ss and at ff).
 
 Unmet rows
 ----------

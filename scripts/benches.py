@@ -333,6 +333,61 @@ def enable_waves(timeline, delay=0.3e-9):
     return waves
 
 
+def split_probes():
+    """The bitline split of each column, and the same split held 10 V away outside regeneration.
+
+    A measured time can bound neither from= nor to=, so the window is a gate on the split
+    instead. It opens when PWR rises through half the supply and closes when PWR falls through
+    it or PCHI_N falls below 90% of the supply, whichever comes first. PCHI_N falls through that
+    level before the precharge devices conduct, so the precharge itself is never counted. The
+    splits are sources of their own because ngspice takes no more than 99 calls of par() in a deck.
+    """
+    lines = ["* bitline splits, and the same inside the regeneration window only",
+             "bregeneration REGENERATION 0 v=v(xcore.PWR) > v(VDD)/2 && v(xcore.PCHI_N) > 0.9*v(VDD) ? 1 : 0"]
+    for bit in range(BITS):
+        column = f"xcore.xcolumn{bit}"
+        lines.append(f"bsplit{bit} SPLIT{bit} 0 v=v({column}.BL) - v({column}.BLB)")
+        lines.append(f"bsplit_high{bit} SPLIT_HIGH{bit} 0 v=v(REGENERATION) > 0.5 ? v(SPLIT{bit}) : -10")
+        lines.append(f"bsplit_low{bit} SPLIT_LOW{bit} 0 v=v(REGENERATION) > 0.5 ? v(SPLIT{bit}) : 10")
+    return lines
+
+
+def kick_measures(start, stop):
+    """Each column's largest change of split over the regeneration window of the read from start to stop."""
+    window = f"td={start * 1e9:.4f}n"
+    span = f"from={start * 1e9:.4f}n to={stop * 1e9:.4f}n"
+    lines = [
+        f".meas tran t_pwr when v(xcore.PWR)='vdd/2' rise=1 {window}",
+        f".meas tran t_ole when v(xcore.OLE)='vdd/2' rise=1 {window}",
+        f".meas tran t_pwr_off when v(xcore.PWR)='vdd/2' fall=1 {window}",
+        f".meas tran t_precharge when v(xcore.PCHI_N)='0.9*vdd' fall=1 {window}",
+        ".meas tran regeneration_ns param='(min(t_pwr_off, t_precharge) - t_pwr) * 1e9'",
+    ]
+    # a measured time cannot stand in at=, so each sample repeats its event
+    at_pwr = f"v(xcore.PWR)='vdd/2' rise=1 {window}"
+    at_ole = f"v(xcore.OLE)='vdd/2' rise=1 {window}"
+    kicks = []
+    instants = []
+    for bit in range(BITS):
+        column = f"xcore.xcolumn{bit}"
+        lines.append(f".meas tran split_pwr{bit} find v(SPLIT{bit}) when {at_pwr}")
+        lines.append(f".meas tran split_high{bit} max v(SPLIT_HIGH{bit}) {span}")
+        lines.append(f".meas tran split_low{bit} min v(SPLIT_LOW{bit}) {span}")
+        lines.append(f".meas tran kick{bit} param='max(split_high{bit} - split_pwr{bit}, "
+                     f"split_pwr{bit} - split_low{bit})'")
+        # the earlier figure, the split at OLE and where the latch nodes are 90% of the supply apart
+        lines.append(f".meas tran split_ole{bit} find v(SPLIT{bit}) when {at_ole}")
+        lines.append(f".meas tran split_done{bit} find v(SPLIT{bit}) "
+                     f"when par('abs(v({column}.OUT)-v({column}.OUTB))')='0.9*vdd' rise=1 {window}")
+        lines.append(f".meas tran kick_instant{bit} param='max(abs(split_ole{bit} - split_pwr{bit}), "
+                     f"abs(split_done{bit} - split_pwr{bit}))'")
+        kicks.append(f"kick{bit}")
+        instants.append(f"kick_instant{bit}")
+    lines.append(f".meas tran kick_mv param='1000 * {nested('max', kicks)}'")
+    lines.append(f".meas tran kick_instant_mv param='1000 * {nested('max', instants)}'")
+    return lines
+
+
 def kickback_deck(code=None):
     address = 5
     word = 0x6C93
@@ -342,31 +397,19 @@ def kickback_deck(code=None):
     lines = header("lyssram kickback onto the bitlines during regeneration", CORE_FILES)
     lines += sources(timeline, CORE_PINS, "VBENCH") + trim_ties("VBENCH", code) + output_loads("VBENCH")
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
+    lines += split_probes() + [""]
 
     read_edge = timeline.edges[2]
     window = f"td={read_edge * 1e9:.4f}n"
-    lines.append(f".meas tran t_pwr when v(xcore.PWR)='vdd/2' rise=1 {window}")
-    lines.append(f".meas tran t_ole when v(xcore.OLE)='vdd/2' rise=1 {window}")
+    lines += kick_measures(read_edge, timeline.edges[3])
     lines.append(f".meas tran t_sample_end when v(xcore.SMP_N)='vdd/2' rise=1 {window}")
-    # a measured time cannot stand in at=, so each sample repeats its event
     at_pwr = f"v(xcore.PWR)='vdd/2' rise=1 {window}"
-    at_ole = f"v(xcore.OLE)='vdd/2' rise=1 {window}"
     at_sample_end = f"v(xcore.SMP_N)='vdd/2' rise=1 {window}"
-    kicks = []
     splits = []
     for bit in range(BITS):
         column = f"xcore.xcolumn{bit}"
-        lines.append(f".meas tran split_pwr{bit} find par('v({column}.BL)-v({column}.BLB)') when {at_pwr}")
-        lines.append(f".meas tran split_ole{bit} find par('v({column}.BL)-v({column}.BLB)') when {at_ole}")
-        # regeneration ends when the latch nodes are 90% of the supply apart, after OLE or before
-        lines.append(f".meas tran split_done{bit} find par('v({column}.BL)-v({column}.BLB)') "
-                     f"when par('abs(v({column}.OUT)-v({column}.OUTB))')='0.9*vdd' rise=1 {window}")
-        lines.append(f".meas tran kick{bit} param='max(abs(split_ole{bit} - split_pwr{bit}), "
-                     f"abs(split_done{bit} - split_pwr{bit}))'")
         lines.append(f".meas tran latch{bit} find par('v({column}.OUT)-v({column}.OUTB)') when {at_sample_end}")
-        kicks.append(f"kick{bit}")
         splits.append(f"abs(latch{bit})")
-    lines.append(f".meas tran kick_mv param='1000 * {nested('max', kicks)}'")
     lines.append(f".meas tran latch_split_mv param='1000 * {nested('min', splits)}'")
     # the split the latch needs: six offset sigmas and the kickback
     lines.append(f".meas tran split_margin_mv param='latch_split_mv - {SIGMAS * OFFSET_SIGMA_MV} - kick_mv'")

@@ -148,3 +148,20 @@ def test_q_hold_imbalances_one_column_only():
     assert not any(line.startswith("cprobe") and " BLB " in line for line in probe)
     split = next(line for line in deck if line.startswith(".meas tran latch0 "))
     assert "v(xcore.xcolumn0.OUT)-v(xcore.xcolumn0.OUTB)" in split
+
+
+@pytest.mark.parametrize("name", ["access", "pattern", "read_current", "standby", "kickback", "energy", "q_hold"])
+def test_decks_stay_within_the_par_limit(name):
+    # ngspice stops on the hundredth call of par() in a deck
+    assert benches.DECKS[name]().count("par(") <= 99
+
+
+def test_kickback_window_spans_the_read_cycle():
+    deck = benches.kickback_deck().splitlines()
+    peak = next(line for line in deck if line.startswith(".meas tran split_high0 "))
+    start = float(peak.split("from=")[1].split("n")[0])
+    stop = float(peak.split("to=")[1].split("n")[0])
+    # idle, write, read, idle from 5 ns on a 10 ns clock
+    assert (start, stop) == (25.0, 35.0)
+    assert " max v(SPLIT_HIGH0) " in peak
+    assert any(line.startswith("bsplit_high15 SPLIT_HIGH15 0 ") for line in deck)

@@ -334,26 +334,46 @@ def enable_waves(timeline, delay=0.3e-9):
 
 
 def split_probes():
-    """The bitline split of each column, and the same split held 10 V away outside regeneration.
+    """The bitline split of each column, and the same split held 10 V away outside a window.
 
-    A measured time can bound neither from= nor to=, so the window is a gate on the split
-    instead. It opens when PWR rises through half the supply and closes when PWR falls through
-    it or PCHI_N falls below 90% of the supply, whichever comes first. PCHI_N falls through that
-    level before the precharge devices conduct, so the precharge itself is never counted. The
-    splits are sources of their own because ngspice takes no more than 99 calls of par() in a deck.
+    A measured time can bound neither from= nor to=, so each window is a gate on the split
+    instead. Regeneration opens when PWR rises through half the supply and closes when PWR falls
+    through it or PCHI_N falls below 90% of the supply, whichever comes first. PCHI_N falls
+    through that level before the precharge devices conduct, so the precharge itself is never
+    counted. The kickback window of a column also closes once its latch nodes have been 98% of
+    the supply apart, because the split then drifts only by cell leakage. The splits are sources
+    of their own because ngspice takes no more than 99 calls of par() in a deck.
     """
-    lines = ["* bitline splits, and the same inside the regeneration window only",
+    lines = ["* bitline splits, gated to regeneration and to each column's latch settling",
              "bregeneration REGENERATION 0 v=v(xcore.PWR) > v(VDD)/2 && v(xcore.PCHI_N) > 0.9*v(VDD) ? 1 : 0"]
     for bit in range(BITS):
         column = f"xcore.xcolumn{bit}"
         lines.append(f"bsplit{bit} SPLIT{bit} 0 v=v({column}.BL) - v({column}.BLB)")
-        lines.append(f"bsplit_high{bit} SPLIT_HIGH{bit} 0 v=v(REGENERATION) > 0.5 ? v(SPLIT{bit}) : -10")
-        lines.append(f"bsplit_low{bit} SPLIT_LOW{bit} 0 v=v(REGENERATION) > 0.5 ? v(SPLIT{bit}) : 10")
+
+        # the settled flag holds itself until regeneration ends, through a 1 ps lag that keeps
+        # the loop solvable
+        lines.append(f"bsettle{bit} SETTLE_DRIVE{bit} 0 v=v(REGENERATION) > 0.5 && "
+                     f"(v(SETTLED{bit}) > 0.5 || abs(v({column}.OUT) - v({column}.OUTB)) > 0.98*v(VDD)) ? 1 : 0")
+        lines.append(f"rsettle{bit} SETTLE_DRIVE{bit} SETTLED{bit} 1k")
+        lines.append(f"csettle{bit} SETTLED{bit} 0 1f")
+
+        lines.append(f"bsplit_high{bit} SPLIT_HIGH{bit} 0 "
+                     f"v=v(REGENERATION) > 0.5 && v(SETTLED{bit}) < 0.5 ? v(SPLIT{bit}) : -10")
+        lines.append(f"bsplit_low{bit} SPLIT_LOW{bit} 0 "
+                     f"v=v(REGENERATION) > 0.5 && v(SETTLED{bit}) < 0.5 ? v(SPLIT{bit}) : 10")
+        lines.append(f"bsplit_high_precharge{bit} SPLIT_HIGH_PRECHARGE{bit} 0 "
+                     f"v=v(REGENERATION) > 0.5 ? v(SPLIT{bit}) : -10")
+        lines.append(f"bsplit_low_precharge{bit} SPLIT_LOW_PRECHARGE{bit} 0 "
+                     f"v=v(REGENERATION) > 0.5 ? v(SPLIT{bit}) : 10")
     return lines
 
 
 def kick_measures(start, stop):
-    """Each column's largest change of split over the regeneration window of the read from start to stop."""
+    """Each column's largest change of split while its latch regenerates, in the read from start to stop.
+
+    The same change up to the end of regeneration is kept as kick_to_precharge, and the split at
+    two instants as kick_instant.
+    """
     window = f"td={start * 1e9:.4f}n"
     span = f"from={start * 1e9:.4f}n to={stop * 1e9:.4f}n"
     lines = [
@@ -367,14 +387,23 @@ def kick_measures(start, stop):
     at_pwr = f"v(xcore.PWR)='vdd/2' rise=1 {window}"
     at_ole = f"v(xcore.OLE)='vdd/2' rise=1 {window}"
     kicks = []
+    kicks_to_precharge = []
     instants = []
+    settled = []
     for bit in range(BITS):
         column = f"xcore.xcolumn{bit}"
         lines.append(f".meas tran split_pwr{bit} find v(SPLIT{bit}) when {at_pwr}")
+        lines.append(f".meas tran t_settled{bit} when v(SETTLED{bit})=0.5 rise=1 {window}")
         lines.append(f".meas tran split_high{bit} max v(SPLIT_HIGH{bit}) {span}")
         lines.append(f".meas tran split_low{bit} min v(SPLIT_LOW{bit}) {span}")
         lines.append(f".meas tran kick{bit} param='max(split_high{bit} - split_pwr{bit}, "
                      f"split_pwr{bit} - split_low{bit})'")
+
+        lines.append(f".meas tran split_high_precharge{bit} max v(SPLIT_HIGH_PRECHARGE{bit}) {span}")
+        lines.append(f".meas tran split_low_precharge{bit} min v(SPLIT_LOW_PRECHARGE{bit}) {span}")
+        lines.append(f".meas tran kick_to_precharge{bit} param='max(split_high_precharge{bit} - split_pwr{bit}, "
+                     f"split_pwr{bit} - split_low_precharge{bit})'")
+
         # the earlier figure, the split at OLE and where the latch nodes are 90% of the supply apart
         lines.append(f".meas tran split_ole{bit} find v(SPLIT{bit}) when {at_ole}")
         lines.append(f".meas tran split_done{bit} find v(SPLIT{bit}) "
@@ -382,8 +411,12 @@ def kick_measures(start, stop):
         lines.append(f".meas tran kick_instant{bit} param='max(abs(split_ole{bit} - split_pwr{bit}), "
                      f"abs(split_done{bit} - split_pwr{bit}))'")
         kicks.append(f"kick{bit}")
+        kicks_to_precharge.append(f"kick_to_precharge{bit}")
         instants.append(f"kick_instant{bit}")
+        settled.append(f"t_settled{bit}")
+    lines.append(f".meas tran settle_ns param='({nested('max', settled)} - t_pwr) * 1e9'")
     lines.append(f".meas tran kick_mv param='1000 * {nested('max', kicks)}'")
+    lines.append(f".meas tran kick_to_precharge_mv param='1000 * {nested('max', kicks_to_precharge)}'")
     lines.append(f".meas tran kick_instant_mv param='1000 * {nested('max', instants)}'")
     return lines
 

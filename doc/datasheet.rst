@@ -227,18 +227,18 @@ split at fs_hot, the corner with the smallest split, to the split at tt (0.77), 
      - Kickback at tt
    * - 00
      - 178 mV
-     - 11.0 mV
+     - 12.0 mV
    * - 01 (chosen)
      - 255 mV
-     - 10.1 mV
+     - 11.2 mV
    * - 10
      - 300 mV
-     - 9.7 mV
+     - 10.6 mV
    * - 11
      - 337 mV
-     - 9.4 mV
+     - 10.7 mV
 
-Code 01 leaves a margin of 146 mV over the rule. Every macro bench holds it, and the
+Code 01 leaves a margin of 144 mV over the rule. Every macro bench holds it, and the
 trim_code row fails if the search and the benches disagree. The taps_rising row keeps the four
 windows at least 10 ps apart. At ff, 1.32 V and -40 C, a crossing outside the five corners,
 the smallest step is 9.21 ps, and the windows still rise in order.

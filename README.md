@@ -184,13 +184,13 @@ the benches disagree.
 
 | code | latch split at tt | kickback at tt |
 |---|---|---|
-| 00 | 178 mV | 12.7 mV |
-| 01, chosen | 255 mV | 12.4 mV |
-| 10 | 300 mV | 12.4 mV |
-| 11 | 337 mV | 12.1 mV |
+| 00 | 178 mV | 12.0 mV |
+| 01, chosen | 255 mV | 11.2 mV |
+| 10 | 300 mV | 10.6 mV |
+| 11 | 337 mV | 10.7 mV |
 
 The figures are from the trim bench at tt on this change, where code 01 leaves a margin of
-143 mV over the rule. In a hand run of the trim deck at fs_hot, which is not kept, code 00 split
+144 mV over the rule. In a hand run of the trim deck at fs_hot, which is not kept, code 00 split
 only 14 mV, because the decoder swallows word-line pulses shorter than about 140 ps there, so
 the window cannot be shortened from the held code at that corner.
 

@@ -127,9 +127,15 @@ Inputs moved back in time
 
 Kickback window
    The kickback first ran from PWR rising to OLE rising, 0.19 ns at tt, which can end before
-   the latch has finished. The window now also covers the moment the latch nodes are 90% of
-   the supply apart. The change is microvolts at most corners, and the bench declares the
-   figure as printed in mV so that signoff does not take it for a missing prefix.
+   the latch has finished, and then took the larger of two instants, OLE rising and the latch
+   nodes 90% of the supply apart. An excursion between or after them went unmeasured. The
+   figure is now the peak change of the bitline differential from PWR rising until the
+   column's latch nodes are 98% of VDD apart, or until the precharge returns or PWR falls if
+   either comes first. A first version of the window ran on to the precharge, about 3.7 ns
+   after the latch had settled at ff_hot, and read 15.11 mV there. The last 1.9 mV of it was
+   bitline drift of about 0.6 mV/ns from the leakage of the unselected cells, the same in
+   columns that read 1 and 0, which the latch does not cause. That longer window is still
+   printed as kick_to_precharge_mv.
 
 Measures at a measured time
    ngspice refused ``find ... at=t_pwr`` with a time taken by an earlier measure, and refused

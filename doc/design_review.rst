@@ -293,3 +293,21 @@ cell delays are estimates. Each finding was then worked through the bench named.
        one. VDDC must be at the same voltage as VDD, as the datasheet states.
      - flow bench (flow_setup, DQ binds at both corners), phases bench (aq_budget_ps,
        dq_budget_ps)
+   * - W3
+     - RST_N falls about 0.3 ns before a rising edge that carries a write. The address and
+       data flip-flops see RST_N low at the edge and clear, while the clock gates still hold
+       the request, because the flag's clear, the AND and the gate latch's setup take longer.
+       WLEN and WREN fire with AQ and DQ at zero, and word 0, never addressed, is written.
+     - medium
+     - W3_FIX
+     - W3_COVER
+   * - W4
+     - The kickback figure took the bitline differential at two instants, OLE rising and the
+       latch 90% resolved, so the rest of the regeneration went unmeasured.
+     - medium
+     - The figure is now the peak change from PWR rising until the column's latch nodes are
+       98% of VDD apart (or until the precharge returns or PWR falls, if either comes first).
+       It rose from 11.49 to 12.52 mV at ff_hot. Run on to the precharge it reads 15.11 mV
+       there, and the last 1.9 mV of that is drift from the leakage of the unselected cells,
+       printed as kick_to_precharge_mv.
+     - kickback bench (kickback row, every corner), a test of the window on a stand-in core

@@ -238,6 +238,14 @@ timed at the slow and fast corners:
 make flow
 ```
 
+The controller's self-checking testbench and reset test in Icarus, and the datasheet's plots
+from the output of a whole `signoff run signoff/lyssram.toml`:
+
+```
+make ctrl-bench
+make plots
+```
+
 `.ci/run` installs what is missing, builds everything, runs `signoff run` on each
 configuration in `signoff/`, prints `signoff/pending` and ends with `make test`.
 
@@ -249,14 +257,15 @@ Layout of the repository
 | `cells/` | leaf cells, xschem schematics |
 | `spice/` | column slice, core and top level, hand-written SPICE (the core is typed out by `scripts/core_spice.py`) |
 | `rtl/`, `synth/` | controller in SystemVerilog and its Yosys script |
+| `model/` | the Python model of the sense amplifier: resolution time, split and misread probability |
 | `flow/` | the controller's OpenROAD flow settings, constraints and timing script |
-| `benches/` | ngspice benches; the macro-level ones are typed out by `scripts/benches.py` |
-| `measure/` | measurements written by the project, with tests in `tests/` |
+| `benches/` | ngspice benches, the macro-level ones typed out by `scripts/benches.py`, and the controller's SystemVerilog testbench, reference model and reset test |
+| `measure/` | measurements written by the project, with tests in `tests/`, and the command benches of the trim search, the model and the flow |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the column slice, drawn by a Magic Tcl script |
 | `crossings/` | the configurations of the crossings and their committed record |
 | `tests/faults/` | the planted faults, as patches that the sign-off applies to a copy |
-| `doc/` | design review, design notes and the picture of the slice |
+| `doc/` | datasheet, design review, design notes, the picture of the slice and the plots |
 
 Open items
 ----------

@@ -331,4 +331,40 @@ write driver (phases bench, shortest over -40 C and 105 C at ss and at ff).
 Unmet rows
 ----------
 
-UNMET_SECTION
+Every row below is printed by every CI run, and each stands on the project's pending list
+with its reason and the attempts made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 16 52
+
+   * - Row
+     - Limit
+     - Figure
+     - Reason
+   * - read_current
+     - at most 10 uA
+     - READ_CURRENT_FIGURE
+     - The read energy is 1641 fJ, of which the timing chain takes 656 fJ and the columns
+       680 fJ. The latch split at code 01 is about two and a half times what the sense
+       amplifier needs, and a full-height word line over a shorter window needs a cell with
+       about half the present read current. Four attempts are recorded.
+   * - logic_reset
+     - 0 unknown outputs
+     - 60 bits
+     - With RST_N low and the clock stopped low from power-up, AQ and DQ stay unknown,
+       because they clear only on a rising edge. A clear through a latch open while the clock
+       is low made them known, but a reset during a write then moved the still open row and
+       wrote other words (14 bits read wrong at tt), so it was withdrawn.
+   * - standby_hot (stretch)
+     - at most 1 uA
+     - STANDBY_HOT_FIGURE
+     - Leakage at ff, 1.32 V and 105 C of the core and the controller together.
+   * - taps_rising at ff, 1.32 V, -40 C
+     - at least 10 ps
+     - 9.21 ps
+     - A crossing outside the five corners (crossings record). The taps still rise in
+       order.
+
+The latch split at code 01, 255 mV at tt, is also well above the plan's 100 mV. It is not a
+row of the specification, but it is the cause of much of the read energy.

@@ -31,13 +31,14 @@ Faults of the first review
      - high
      - The NMOS pair is sized for the offset from the kit's mismatch coefficients, C_L is
        carried into every budget, and OUT and OUTB carry equal loads.
-     - offset bench (sa_offset); the model comparison is covered later
+     - offset bench (sa_offset); model bench (model_agreement, the offset sigma from the
+       sensitivity of each matched pair)
    * - R3
      - Clock gates fed from registered CS and WE pulse one cycle late, so every access lands
        on the next address.
      - high
      - Each clock gate takes the unregistered request and its own latch registers it.
-     - pattern bench; the controller bench is covered later
+     - pattern bench; controller bench (logic_bench)
    * - R4
      - With no one-shot, word line and pass gates reopen every two tap delays through the
        high phase, and a powered latch writes its decision back into the cell.
@@ -86,8 +87,8 @@ Faults of the first review
      - medium
      - A reset-release flag holds every clock gate, and the address and data flip-flops
        reset synchronously.
-     - pattern bench (reset during a write); the reset test of the controller bench is
-       covered later
+     - pattern bench (reset during a write); controller bench (logic_bench, with resets
+       during writes and reads, and address and data allowed to move only on a rising edge)
    * - R12
      - A static detector cannot trip at 10% of VDD.
      - low
@@ -119,8 +120,9 @@ Cases of the second reading
        the previous row for most of the sample.
      - high
      - The flow script must hold AQ and DQ inside the core's matched delay after WLEN and
-       WREN at both timing corners.
-     - not built yet, listed as pending
+       WREN at both timing corners, less the core's own path from each pin to its use.
+     - flow bench (flow_setup counts the slack of AQ against WLEN and DQ against WREN);
+       phases bench (aq_budget_ps, dq_budget_ps)
    * - N3
      - After a long stop with the clock high, a late WLEN reopens the word line once SENSE
        has cleared the sample-done latch, onto a bitline that leakage pulled low.
@@ -246,3 +248,66 @@ V1, V2 and V6 used the schematic column with estimated wire loads (8 fF on each 
        from the previous decision, and 2.6 mV at ss, 1.08 V and 105 C (a crossing). It fails
        no row.
      - offset bench (memory_mv printed with every seed)
+
+Review of the changes
+---------------------
+
+The changes to the plan that the first build and the column slice brought (the cases C1, N4
+and V1 to V6 above, the controller's reset as built, the timing rule between the controller
+and the core, and the model's assumptions) were written up and reviewed from the
+specification, the plan and that write-up alone, in the same way as the plan. The review ran
+no simulation. Its figures are hand arithmetic on the numbers in those documents, and its
+cell delays are estimates. Each finding was then worked through the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The read energy no longer closes. A 255 mV latch split at code 01, latch nodes
+       recharged from mid-supply to VDD on every read and the tail hold add about 190 fJ to
+       the plan's 1194 fJ, and the smaller pass gates save at most 86 fJ. That is 10.5 to
+       10.9 uA at 10 MHz before the wider decoder is counted.
+     - high
+     - None in this change. The measured figure, 13.73 uA at tt (1641 fJ a read in the
+       energy bench), is worse than the estimate, and the row stays unmet with its attempts.
+       The next lever is a cell read current about half the present one, so that the split
+       comes down toward the 116 mV that the trim rule needs.
+     - read_current row (unmet, listed as pending), energy bench
+   * - W2
+     - The controller's timing rule granted AQ and DQ the whole matched delay after WLEN or
+       WREN, leaving out the core's input buffers, the predecoder and the write driver's input
+       stage. A DQ bit 620 ps after WREN at ss would pass with 41 ps of slack and still reach
+       the write driver after WRI. The rule also paired corners on the assumption of one
+       supply, while VDDC is a pin of its own.
+     - medium
+     - The phases bench times every path from the core's pins through the core's buffers.
+       AQ is held to WLEN to WLE less AQ to the row gates, and DQ to WREN to WRI less DQ to the
+       write driver's data inverter, the shortest over both temperatures at each timing
+       corner: AQ 973 ps and DQ 579 ps at the slow corner, AQ 372 ps and DQ 260 ps at the fast
+       one. VDDC must be at the same voltage as VDD, as the datasheet states.
+     - flow bench (flow_setup, DQ binds at both corners), phases bench (aq_budget_ps,
+       dq_budget_ps)
+   * - W3
+     - RST_N falls about 0.3 ns before a rising edge that carries a write. The address and
+       data flip-flops see RST_N low at the edge and clear, while the clock gates still hold
+       the request, because the flag's clear, the AND and the gate latch's setup take longer.
+       WLEN and WREN fire with AQ and DQ at zero, and word 0, never addressed, is written.
+     - medium
+     - W3_FIX
+     - W3_COVER
+   * - W4
+     - The kickback figure took the bitline differential at two instants, OLE rising and the
+       latch 90% resolved, so the rest of the regeneration went unmeasured.
+     - medium
+     - The figure is now the peak change from PWR rising until the column's latch nodes are
+       98% of VDD apart (or until the precharge returns or PWR falls, if either comes first).
+       It rose from 11.49 to 12.52 mV at ff_hot. Run on to the precharge it reads 15.11 mV
+       there, and the last 1.9 mV of that is drift from the leakage of the unselected cells,
+       printed as kick_to_precharge_mv.
+     - kickback bench (kickback row, every corner), a test of the window on a stand-in core

@@ -96,7 +96,10 @@ Precharge turns on only after the write drivers are off.
 RST_N asserts the controller's reset-release flag at once and releases it through two
 flip-flops, and the clock gates sample the flag while the clock is low. The first access after
 reset may therefore start on the third rising edge after RST_N rises. A reset that falls
-during an access lets that access finish on its own row.
+during an access lets that access finish on its own row. The address and data registers clear
+at the second rising edge after the flag falls, when the clock gates have been closed for a
+whole cycle, so a reset that falls just ahead of an edge cannot send that edge's access to
+word 0.
 
 Operating conditions
 --------------------
@@ -316,9 +319,10 @@ predicts every output, and all six outputs are compared eight times a cycle. AQ 
 only on a rising edge, so an open word line never moves to another row.
 
 The reset test counts unknown outputs after reset with the clock running and with the clock
-stopped low from power-up. With the clock stopped, AQ and DQ stay unknown, because they clear
-only on a rising edge, and the row is not met. The enables are low in that state, so the core
-stays in precharge and no access starts.
+stopped low from power-up. AQ and DQ clear only at the second rising edge after reset, so they
+are unknown with the clock stopped and between the first two edges with it running, and the
+row is not met. The enables are low in both states, so the core stays in precharge and no
+access starts.
 
 The flow places and routes the controller with a 10 ns clock and times it at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5% derate.
@@ -351,11 +355,13 @@ with its reason and the attempts made.
        about half the present read current. Four attempts are recorded.
    * - logic_reset
      - 0 unknown outputs
-     - 60 bits
-     - With RST_N low and the clock stopped low from power-up, AQ and DQ stay unknown,
-       because they clear only on a rising edge. A clear through a latch open while the clock
-       is low made them known, but a reset during a write then moved the still open row and
-       wrote other words (14 bits read wrong at tt), so it was withdrawn.
+     - 140 bits
+     - AQ and DQ clear only at the second rising edge after reset, so they are unknown with
+       the clock stopped from power-up (60 bits) and between the first two edges with it
+       running (80 bits). A clear on the first edge let a reset that falls just ahead of an
+       edge write word 0. A clear through a latch open while the clock is low made every
+       output known, but a reset during a write then moved the still open row and wrote other
+       words (14 bits read wrong at tt), so it was withdrawn.
    * - standby_hot (stretch)
      - at most 1 uA
      - STANDBY_HOT_FIGURE

@@ -299,8 +299,17 @@ cell delays are estimates. Each finding was then worked through the bench named.
        the request, because the flag's clear, the AND and the gate latch's setup take longer.
        WLEN and WREN fire with AQ and DQ at zero, and word 0, never addressed, is written.
      - medium
-     - W3_FIX
-     - W3_COVER
+     - The address and data clear at a rising edge only when the reset-release flag is low
+       and was low at the edge before as well, from a plain flip-flop that samples the flag. At
+       the racing edge that copy still reads 1, so AQ and DQ load the request, and the clear
+       lands one or two edges later with the clock gates closed. A transistor run of the
+       synthesized controller at ss_cold, not kept, showed word 0 written for RST_N falling
+       0.25 to 0.45 ns before the edge on the former controller, and the requested word on the
+       new one. The cost is one more edge of unknown address and data after power-up with the
+       clock running, which raises the reset test's count from 60 to 140 bits.
+     - controller bench (a directed case with the clock gates forced to their old request
+       across the edge, and a check that AQ and DQ equal the request whenever WLEN or WREN
+       rises); logic_reset row (unmet)
    * - W4
      - The kickback figure took the bitline differential at two instants, OLE rising and the
        latch 90% resolved, so the rest of the regeneration went unmeasured.

@@ -344,3 +344,12 @@ Controller reset with the clock stopped
    the falling edge and moved the still open row through word 4 to word 0, and the pattern
    bench at tt read 14 bits wrong. The clear was returned to the rising edge, the controller
    bench now checks that AQ and DQ move only on a rising edge, and logic_reset stays unmet.
+
+Reset racing a write edge
+   AQ and DQ cleared at a rising edge whenever RST_N was low there, while the clock gates see
+   the reset only through the flag's clear, an AND gate and the gate latch's setup. In a
+   transistor run of the synthesized controller at ss_cold, RST_N falling 0.25 to 0.45 ns
+   before a write edge fired WLEN and WREN on address 0 with data 0. The address and data now
+   clear only when the flag is low and was low at the edge before. The run also showed WREN
+   firing without WLEN for RST_N 0.6 ns before the edge, because the write request is one AND
+   deeper than the access request. The address is right in that case, and it was left alone.

@@ -136,7 +136,111 @@ take the kit's worst and best resistor, capacitor and bipolar models.
 Results
 -------
 
-RESULTS_TABLE
+The figures come from the whole ``signoff run`` of CI on commit 6d1b92a, at the corner named,
+which is the worst one for rows held at every corner. Extracted means the capacitance-only
+extraction of the drawn column slice in every column, inside the schematic macro; the decoder,
+the phase generator, the delay line and the controller are simulated from their schematics
+and the kit's cell netlists. Model means the Python model, with its parameters from block runs
+at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 20 18
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Bits read wrong after a write and read pattern (function)
+     - 0
+     - 0
+     - every corner
+     - extracted
+   * - Read access, clock edge to Q (read_access)
+     - at most 5 ns
+     - 4.42 ns
+     - ss_cold at 105 C
+     - extracted
+   * - Sense-amplifier offset, sigma before trim (sa_offset)
+     - at most 12 mV
+     - 8.51 mV
+     - tt, 40 samples
+     - schematic
+   * - Kickback during regeneration (kickback)
+     - at most 15 mV
+     - 12.52 mV
+     - ff_hot
+     - extracted
+   * - Bitcell read static noise margin (read_snm)
+     - at least 120 mV
+     - 199.4 mV
+     - fs_hot
+     - schematic
+   * - Supply current, checkerboard read at 10 MHz (read_current)
+     - at most 10 uA
+     - 13.76 uA, not met
+     - tt
+     - extracted
+   * - Standby current, clock stopped (standby)
+     - at most 200 nA
+     - 42.9 nA
+     - tt
+     - extracted
+   * - Standby current, hot (standby_hot, stretch)
+     - at most 1 uA
+     - 4.20 uA, not met
+     - ff_hot
+     - extracted
+   * - Model resolution time against the transistors, 20 mV split (model_agreement)
+     - at most 15%
+     - 3.85%
+     - fs_hot
+     - model against extracted
+   * - Misread probability of one column at a 60 mV split (misread, stretch)
+     - at most 1 ppb
+     - 0.106 ppb
+     - tt
+     - model
+   * - Failed checks of the controller testbench (logic_bench)
+     - 0
+     - 0
+     - register transfer
+     - Icarus
+   * - Unknown controller outputs after reset (logic_reset)
+     - 0
+     - 140, not met
+     - register transfer
+     - Icarus
+   * - Routing violations of the controller (flow_route)
+     - 0
+     - 0
+     - routed
+     - OpenROAD
+   * - Setup slack of the controller, 5% derate (flow_setup)
+     - at least 0 ns
+     - 0.118 ns
+     - fast Liberty corner
+     - OpenROAD
+   * - Hold slack of the controller, 5% derate (flow_hold)
+     - at least 0 ns
+     - 0.073 ns
+     - fast Liberty corner
+     - OpenROAD
+   * - Area of the column slice (slice_area)
+     - reported
+     - 214.45 um2
+     - drawn
+     - layout
+
+The project holds further rows of its own in the same run: the read margin under mismatch
+(172.0 mV at fs_hot, at least 120 mV), the write margin under mismatch (146.3 mV at sf_cold,
+at least 100 mV), the replica word line's margin over its detector (462 mV at ss_cold), the
+glitch on a held Q (22.6 mV at ff_hot), the precharge's wait for the write drivers (637 ps at
+ff_hot), the word line after the sample is done (43.1 mV at ff_hot), the sampled common mode
+after a long stop (96.5% at ss_cold) and the step between trim taps (10.81 ps at ff_hot). A
+second configuration reads the drawn slice alone through kit buffers with 0 errors at tt,
+ss_cold and ff_hot.
 
 Read access
 -----------
@@ -150,7 +254,25 @@ of VDD. Each corner is run at both ends of the temperature range. The slowest ac
 1.08 V and 105 C, where the cell read current and the word-line drive are both lowest. The
 two temperatures differ by at most 0.18 ns at any corner.
 
-ACCESS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Temperature
+     - ff, 1.32 V
+     - tt, 1.2 V
+     - fs and sf, 1.08 V
+     - ss, 1.08 V
+   * - -40 C
+     - 1.78 ns
+     - 2.65 ns
+     - 3.44 and 3.48 ns
+     - 4.40 ns
+   * - 105 C
+     - 1.96 ns
+     - 2.81 ns
+     - 3.47 and 3.48 ns
+     - 4.42 ns
 
 Read energy and supply current
 ------------------------------
@@ -177,19 +299,19 @@ every column. Each read flips all 16 outputs.
    * - Total
      - 1641 fJ
 
-The figures come from a ``signoff sim`` run of the energy bench at tt on the build whose CI
-run is named under Results. At 10 MHz, 1641 fJ a read is 13.7 uA from 1.2 V, which matches the
-read_current row.
+The figures come from a ``signoff sim`` run of the energy bench at tt made before the model,
+the controller testbench and the flow were added. No circuit of the core has changed since.
+At 10 MHz, 1641 fJ a read is 13.7 uA from 1.2 V, in line with the read_current row.
 
 The read_current row reads a checkerboard at 10 MHz on the core supply, controller excluded.
-At 13.73 uA it is 37% over its limit. The timing chain draws as much as all 16 columns,
-because seven phase lines run the width of the macro and the delay line switches on every
-read. The columns draw 680 fJ because the latch split at code 01 is 255 mV at tt, about
-two and a half times what the sense amplifier needs. A cell with about half the present read
-current would let a full-height word line split the bitlines by about 100 mV.
+At 13.76 uA it is 38% over its limit. The timing chain, with seven phase lines across the
+width of the macro and the delay line, draws about as much as all 16 columns. The latch split
+at code 01 is 255 mV at tt, more than twice the 116 mV that the trim rule asks for, and a cell
+with about half the present read current would let a full-height word line split the bitlines
+by about 100 mV.
 
-Standby current with the clock stopped is 42.5 nA at tt and 27 C. At ff, 1.32 V and 105 C it
-is 4.16 uA, four times the stretch goal of 1 uA. On the previous build, on the schematic
+Standby current with the clock stopped is 42.9 nA at tt and 27 C. At ff, 1.32 V and 105 C it
+is 4.20 uA, four times the stretch goal of 1 uA. On the previous build, on the schematic
 column, the controller drew 1.75 uA of 3.71 uA there.
 
 Sense amplifier
@@ -205,7 +327,10 @@ counts as offset.
 .. image:: offset_spread.png
    :alt: histogram of the input-referred offset of 40 mismatch samples at tt
 
-OFFSET_FIGURES
+Over 40 mismatch samples at tt the offset has a sigma of 8.51 mV and a mean of -2.31 mV, and
+the largest sample is -24.5 mV. The output latch's previous decision moves the flip point by
+1.3 mV on average at tt, and by 5.3 mV at ss, 1.08 V and 105 C, a crossing outside the five
+corners.
 
 The model (``model/sense.py``) predicts the resolution time from a split dV as
 t0 + tau ln(VDD / (2 dV)), from PWR until the latch nodes are 90% of VDD apart. Its tau and
@@ -217,7 +342,62 @@ split at the same corner.
 .. image:: model_resolution.png
    :alt: resolution time against split, model and transistors, at tt and ss_cold
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - tau
+     - t0
+     - Model at 20 mV
+     - Column at 20 mV
+     - Error
+     - Offset sigma
+     - Misread at 60 mV
+   * - tt
+     - 71.0 ps
+     - 270.6 ps
+     - 507.5 ps
+     - 513.9 ps
+     - 1.24%
+     - 9.09 mV
+     - 0.106 ppb
+   * - ss_cold
+     - 143.8 ps
+     - 362.3 ps
+     - 826.8 ps
+     - 809.8 ps
+     - 2.09%
+     - 9.04 mV
+     - 0.084 ppb
+   * - ff_hot
+     - 50.3 ps
+     - 209.7 ps
+     - 381.8 ps
+     - 392.5 ps
+     - 2.74%
+     - 8.86 mV
+     - 0.061 ppb
+   * - sf_cold
+     - 90.9 ps
+     - 294.6 ps
+     - 586.2 ps
+     - 566.1 ps
+     - 3.56%
+     - 9.01 mV
+     - 0.092 ppb
+   * - fs_hot
+     - 99.7 ps
+     - 369.0 ps
+     - 696.2 ps
+     - 670.4 ps
+     - 3.85%
+     - 9.07 mV
+     - 0.060 ppb
+
+The input-referred noise estimate is 1.55 to 2.05 mV over the corners. The drawn loads leave
+a systematic offset of 0.14 to 1.73 mV, which the misread figure counts against the worse
+data value. The plot is drawn from the model bench's output of the same CI run.
 
 The misread probability of one column at a 60 mV split takes the offset sigma from a
 sensitivity run of each matched pair (NMOS pair, PMOS pair and pass gates, each device stepped
@@ -296,19 +476,19 @@ flip-flops, the two reset-release flip-flops and four of the kit's latch-based c
      - Figure
      - Run
    * - Failed checks of the self-checking testbench (logic_bench)
-     - CTRL_FAILURES
-     - ctrl bench, Icarus, CTRL_CHECKS
+     - 0
+     - ctrl bench, Icarus, 198,990 checks over 4,135 cycles
    * - Unknown outputs after reset (logic_reset)
-     - CTRL_UNKNOWNS
+     - 140, not met
      - ctrl bench, reset test in Icarus
    * - Routing violations (flow_route)
-     - FLOW_ROUTE
+     - 0
      - flow bench, the kit's OpenROAD flow
    * - Worst setup slack, slow and fast corners, 5% derate (flow_setup)
-     - FLOW_SETUP
+     - 0.118 ns (fast); 0.238 ns (slow)
      - flow bench
    * - Worst hold slack, slow and fast corners, 5% derate (flow_hold)
-     - FLOW_HOLD
+     - 0.073 ns (fast); 0.189 ns (slow)
      - flow bench
 
 The testbench drives random and directed sequences of CS, WE, A and D from a fixed seed:
@@ -348,7 +528,7 @@ with its reason and the attempts made.
      - Reason
    * - read_current
      - at most 10 uA
-     - READ_CURRENT_FIGURE
+     - 13.76 uA at tt
      - The read energy is 1641 fJ, of which the timing chain takes 656 fJ and the columns
        680 fJ. The latch split at code 01 is about two and a half times what the sense
        amplifier needs, and a full-height word line over a shorter window needs a cell with
@@ -364,7 +544,7 @@ with its reason and the attempts made.
        words (14 bits read wrong at tt), so it was withdrawn.
    * - standby_hot (stretch)
      - at most 1 uA
-     - STANDBY_HOT_FIGURE
+     - 4.20 uA at ff_hot
      - Leakage at ff, 1.32 V and 105 C of the core and the controller together.
    * - taps_rising at ff, 1.32 V, -40 C
      - at least 10 ps

@@ -61,30 +61,36 @@ Results
 -------
 
 The figures come from the whole `signoff run` of `.ci/run` on a clean clone of this change
-(commit e574963), at the corner named, which is the worst one for rows held at every corner.
+(commit 6d1b92a), at the corner named, which is the worst one for rows held at every corner.
 The column slice is drawn and extracted (capacitance only). A row whose bench holds
 lyssram_column simulates that extraction inside the schematic macro, and is marked extracted.
 The leaf cells that such a bench uses outside the column, the rows, the timing chain and the
-controller, are simulated from their schematics and kit netlists.
+controller, are simulated from their schematics and kit netlists. The model rows compare the
+Python model, fitted to block runs at the same corner, with the extracted column.
 
-| row | limit | figure | corner | netlist |
+| row | limit | figure | corner | source |
 |---|---|---|---|---|
 | function_typical (bits read wrong) | 0 | 0 | tt | extracted |
 | function (bits read wrong) | 0 | 0 | every corner | extracted |
 | read_access | at most 5 ns | 4.42 ns | ss_cold, 105 C | extracted |
 | sa_offset (sigma, before trim) | at most 12 mV | 8.51 mV | tt, 40 samples | schematic |
-| kickback | at most 15 mV | 11.49 mV | ff_hot | extracted |
+| kickback | at most 15 mV | 12.52 mV | ff_hot | extracted |
 | read_snm | at least 120 mV | 199.4 mV | fs_hot | schematic |
-| read_current | at most 10 uA | 13.73 uA, not met | tt | extracted |
-| standby | at most 200 nA | 42.5 nA | tt | extracted |
-| standby_hot (stretch) | at most 1 uA | 4.16 uA, not met | ff_hot | extracted |
+| read_current | at most 10 uA | 13.76 uA, not met | tt | extracted |
+| standby | at most 200 nA | 42.9 nA | tt | extracted |
+| standby_hot (stretch) | at most 1 uA | 4.20 uA, not met | ff_hot | extracted |
+| model_agreement | at most 15% | 3.85% | fs_hot | model against extracted |
+| misread (stretch) | at most 1 ppb | 0.106 ppb | tt | model |
+| logic_bench (failed checks) | 0 | 0 | register transfer, Icarus | testbench |
+| logic_reset (unknown outputs) | 0 | 140, not met | register transfer, Icarus | reset test |
+| flow_route | 0 | 0 | routed controller | OpenROAD |
+| flow_setup | at least 0 ns | 0.118 ns | fast Liberty corner | OpenROAD |
+| flow_hold | at least 0 ns | 0.073 ns | fast Liberty corner | OpenROAD |
 | slice_area (stretch) | none | 214.45 um2 | drawn slice | layout |
-| model_agreement, misread | | not built | | |
-| logic_bench, logic_reset, flow rows | | not built | | |
 
 The project's own rows, from the same run:
 
-| row | limit | figure | corner | netlist |
+| row | limit | figure | corner | source |
 |---|---|---|---|---|
 | read_snm_mismatch | at least 120 mV | 172.0 mV | fs_hot, worst of 40 samples | schematic |
 | write_margin | at least 100 mV | 146.3 mV | sf_cold, worst of 40 samples | schematic |
@@ -97,10 +103,18 @@ The project's own rows, from the same run:
 | taps_rising | at least 10 ps | 10.81 ps | ff_hot | schematic |
 | slice_errors (`signoff/lyssram_slice.toml`) | 0 | 0 | tt, ss_cold, ff_hot | extracted |
 
-Read access is 1.77 ns at its fastest corner. The kickback is 8.90 mV at its smallest. The
-lyssram configuration ends in SIGNOFF OPEN, because read_current and the rows of the model,
-the controller bench and the flow fail and stand on the pending list. The slice configuration
-ends in SIGNOFF PASS, with DRC, LVS, extraction and the planted track-pitch fault.
+Read access is 1.78 ns at its fastest corner, and the kickback is 9.81 mV at its smallest.
+The kickback is the peak change of the bitline differential from PWR rising until the latch
+nodes are 98% of VDD apart. The lyssram configuration ends in SIGNOFF OPEN, because
+read_current and logic_reset fail and stand on the pending list. Its three planted faults
+are caught: the bitcell pull-down by read_snm_mismatch (99.9 mV at fs_hot), the sense
+amplifier's pair length by model_agreement (33.4% at ff_hot, at three of the five corners)
+and the controller's write request without the release flag by logic_bench (761 failed
+checks). The slice configuration ends in SIGNOFF PASS, with DRC, LVS, extraction and the
+planted track-pitch fault.
+
+`doc/datasheet.rst` is the macro's reference manual, with the pins, the timing, these figures
+and their plots.
 
 ### Read energy
 
@@ -133,18 +147,23 @@ runs sharing the machine.
 
 | run | measured |
 |---|---|
-| pattern, one corner (the longest bench) | 24.8 to 30.0 min |
-| read_current, tt | 8.3 min |
-| access, one corner and temperature | 4.6 to 5.6 min |
-| standby, one corner | 3.0 min |
-| q_hold, one corner | 2.0 to 2.1 min |
-| kickback, one corner | 1.2 to 1.3 min |
-| detector, one corner | 0.9 to 1.3 min |
-| offset, one sample | 0.6 to 0.7 min |
-| whole CI on 8 cores | 41 min |
+| pattern, one corner (the longest bench) | 27.2 to 32.4 min |
+| read_current, tt | 10.3 min |
+| access, one corner and temperature | 6.5 to 7.7 min |
+| trim, tt | 5.2 min |
+| standby, one corner | 4.3 to 4.7 min |
+| q_hold, one corner | 2.1 to 2.2 min |
+| kickback, one corner | 1.7 to 2.0 min |
+| model, one corner | 1.5 to 2.0 min |
+| flow, controller | 1.2 min |
+| detector, one corner | 1.0 to 1.2 min |
+| offset, one sample | 0.7 to 1.1 min |
+| ctrl, controller testbench and reset test | a few seconds |
+| whole CI on 8 cores | 52 min |
 
-The whole CI run meets the 60 minute limit. The pattern bench, with its own limit of 45
-minutes, is the longest single run and sets the length of the sign-off.
+The whole CI run meets the 60 minute limit. Two simulations outside CI shared the machine
+for part of that run. The pattern bench, with its own limit of 45 minutes, is the longest
+single run and sets the length of the sign-off.
 
 Column slice
 ------------

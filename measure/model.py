@@ -13,6 +13,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 import model
+from measure.trim import read_figures
 
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_MISMATCH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
@@ -40,26 +41,12 @@ BENCH_NETS = ("bl", "blb", "out", "outb", "eq", "smp_n", "pwr", "pwr_n", "ole", 
 
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command",
                      re.IGNORECASE | re.MULTILINE)
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6, "": 1.0}
 NUMBER = re.compile(r"^([-+0-9.eE]+)([afpnu]?)$")
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def read_figures(text):
-    """Every `name = number` line of a log; a later line replaces an earlier one."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                figures[match.group(1).lower()] = None
-    return figures
 
 
 def need(figures, name):

@@ -252,7 +252,8 @@ The access bench runs three cycles of the whole macro, with the controller on tr
 and the extracted slice in every column, and measures from the rising clock edge to Q at half
 of VDD. Each corner is run at both ends of the temperature range. The slowest access is at ss,
 1.08 V and 105 C, where the cell read current and the word-line drive are both lowest. The
-two temperatures differ by at most 0.18 ns at any corner.
+two temperatures differ by at most 0.18 ns at any corner. The table and the plot are from the
+CI run named under Results, with the extracted slice in every column.
 
 .. list-table::
    :header-rows: 1
@@ -327,10 +328,10 @@ counts as offset.
 .. image:: offset_spread.png
    :alt: histogram of the input-referred offset of 40 mismatch samples at tt
 
-Over 40 mismatch samples at tt the offset has a sigma of 8.51 mV and a mean of -2.31 mV, and
-the largest sample is -24.5 mV. The output latch's previous decision moves the flip point by
-1.3 mV on average at tt, and by 5.3 mV at ss, 1.08 V and 105 C, a crossing outside the five
-corners.
+Over 40 mismatch samples at tt (offset bench, schematic, CI run named under Results) the
+offset has a sigma of 8.51 mV and a mean of -2.31 mV, and the largest sample is -24.5 mV. The
+output latch's previous decision moves the flip point by 1.3 mV on average at tt, and by
+5.3 mV at ss, 1.08 V and 105 C, a crossing outside the five corners (crossings record).
 
 The model (``model/sense.py``) predicts the resolution time from a split dV as
 t0 + tau ln(VDD / (2 dV)), from PWR until the latch nodes are 90% of VDD apart. Its tau and
@@ -441,7 +442,8 @@ split at fs_hot, the corner with the smallest split, to the split at tt (0.77), 
      - 337 mV
      - 10.7 mV
 
-Code 01 leaves a margin of 144 mV over the rule. Every macro bench holds it, and the
+The figures are from the trim bench in the CI run named under Results (extracted slice), where
+code 01 leaves a margin of 144 mV over the rule. Every macro bench holds it, and the
 trim_code row fails if the search and the benches disagree. The taps_rising row keeps the four
 windows at least 10 ps apart. At ff, 1.32 V and -40 C, a crossing outside the five corners,
 the smallest step is 9.21 ps, and the windows still rise in order.
@@ -457,7 +459,8 @@ bitcells, the precharge with its equalizer, the write driver, the sense amplifie
 output latch. It is 2.80 um by 76.6 um, 214.45 um2, and is shown on its side. The
 sense-amplifier pair is mirrored about its centre line. BL and BLB carry 13.24 and 13.27 fF
 of wiring, and OUT and OUTB 3.95 and 3.96 fF. The slice passes the kit's KLayout DRC and
-netgen LVS (130 devices), and its capacitance-only extraction (85.7 fF of wiring) is what
+netgen LVS (130 devices) in the slice configuration of the CI run, and its capacitance-only
+extraction (85.7 fF of wiring) is what
 every row marked extracted simulates, inside the schematic macro. The decoder, the phase
 generator, the delay line and the controller are not drawn.
 

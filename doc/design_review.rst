@@ -320,3 +320,11 @@ cell delays are estimates. Each finding was then worked through the bench named.
        there, and the last 1.9 mV of that is drift from the leakage of the unselected cells,
        printed as kick_to_precharge_mv.
      - kickback bench (kickback row, every corner), a test of the window on a stand-in core
+
+The same review worked through these cases without a fault: the access time at ss after the
+changes, the model's deadline for a late latch, the offset sigma of the sensitivity runs
+against the 40 samples, the trim rule's arithmetic, the lag of the 0.5 um pass gates at ss and
+-40 C, kickback through the off pass gates, charge from the tail hold during the sample, a
+reset asserted in the high phase of a write, the release of reset, a write followed by a read
+at ss and -40 C with the slower precharge, deselected cycles with the clock stopped low, and
+the equalizer at ss and -40 C behind the precharged start of the latch nodes.

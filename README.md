@@ -159,10 +159,11 @@ runs sharing the machine.
 | detector, one corner | 1.0 to 1.2 min |
 | offset, one sample | 0.7 to 1.1 min |
 | ctrl, controller testbench and reset test | a few seconds |
-| whole CI on 8 cores | 52 min |
+| whole CI on 8 cores | 52 min (6d1b92a), 46 min (a7e5bcb, alone on the machine) |
 
 The whole CI run meets the 60 minute limit. Two simulations outside CI shared the machine
-for part of that run. The pattern bench, with its own limit of 45 minutes, is the longest
+for part of the first run. The second, on a7e5bcb, which changed only how the model bench
+reads its logs, gave the same figure for every row. The pattern bench, with its own limit of 45 minutes, is the longest
 single run and sets the length of the sign-off.
 
 Column slice

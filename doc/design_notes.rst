@@ -22,6 +22,36 @@ Slow output latch at ss_cold
    With 0.2 um stacks the output latch left Q short of 90% of its swing 2.8 ns after OLE at
    ss_cold. The stacks are 0.3 um and the keeper PMOS is 0.3 um long, so it gives way sooner.
 
+Output latch opened on a fixed delay
+   The set and reset stacks were enabled by OLE, a fixed delay after PWR, and took the latch
+   nodes on their data gates. At ff_hot OLE rose 22 ps after the losing node fell below
+   0.3 V, and in a column near balance both stacks would conduct while both nodes were still
+   high. Each stack is now a single NMOS driven by a detector, an inverter on the opposite
+   latch node whose pull-up is a PMOS gated by PWR_N. The detector trips well below the
+   winning node's droop, so a stack opens only on a decided latch, and OLE no longer reaches
+   the column. The latch_open_level row holds the losing node's level while a stack can
+   conduct.
+
+Keeper fight in the output latch
+   The 0.3 um stacks overpowered the 0.15/0.3 um keepers on every flip, 104 fJ of crowbar a
+   read. Each keeper pull-up now has a PMOS in series gated by the detector that writes its
+   node, so the node being pulled down has no pull-up while its stack is on. In a hand run of
+   the offset deck's circuit at tt, which is not kept, the output latch drew 15.3 fJ a read
+   with the series PMOS and 17.4 fJ without it.
+
+Latch nodes held apart by the floating rails
+   The equalizer still leaves 180 mV between OUT and OUTB at ss_cold in the residue bench
+   (EQ high 3.02 ns, extracted slice). After PWR falls the header's drain stays near 0.94 V
+   and the tail near 0.38 V, so the unpowered latch keeps a weak regeneration that holds the
+   nodes apart while the NMOS equalizer, at mid-supply with its body effect, is nearly off.
+   In hand runs of the offset deck's circuit at ss_cold with a second read of the opposite
+   bit, which are not kept, a wider equalizer (0.4 and 0.8 um) and an NMOS that shorts the
+   header's drain to the tail during EQ both left more, and the second read failed. Lifting
+   both nodes to VDD while EQ is high, through a PMOS from VDD on each node gated by a local
+   inverter of EQ, left under 0.1 mV there. It was not taken into this change because the
+   slice has no free track to bring EQ or its inverse to the PMOS rows. The latch_residue row
+   stands in the pending list.
+
 Common mode after a long stop at ss_cold
    With the latch nodes discharged and only 0.14 ns between the start of the sample and the
    release of the precharge, the sampled common mode reached 89.5% of VDD at ss_cold, below

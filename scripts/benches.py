@@ -532,7 +532,11 @@ def energy_deck():
 
 
 def probe_column():
-    """The column slice with a step onto BL at each precharge release, taken from a port of its own."""
+    """The column slice with a falling step onto BLB at each precharge release, from a port of its own.
+
+    A rising step onto BL would lift it over VDD before the cell pulls, where the junctions
+    clamp it.
+    """
     text = (ROOT / "spice" / "lyssram_column.spice").read_text()
     text = text.replace("lyssram_column", "lyssram_column_probe")
     text = text.replace("Q VDD VSS\n", "Q VDD VSS STEP\n", 1)
@@ -543,14 +547,14 @@ def probe_column():
         "cblb BLB VSS 8f",
         "cout OUT VSS 0.5f",
         "coutb OUTB VSS 0.5f",
-        "* bench imbalance: a step coupled onto BL, and the same load on BLB",
-        f"cprobe STEP BL {PROBE_COUPLING}",
-        f"cbalance BLB VSS {PROBE_COUPLING}",
+        "* bench imbalance: a step coupled onto BLB, and the same load on BL",
+        f"cprobe STEP BLB {PROBE_COUPLING}",
+        f"cbalance BL VSS {PROBE_COUPLING}",
     ]
     return text.replace(".ends lyssram_column_probe", "\n".join(step) + "\n.ends lyssram_column_probe").splitlines()
 
 
-PROBE_COUPLING = "4f"
+PROBE_COUPLING = "8f"
 # the near column sits this far from its flip point, in latch split at the end of the sample
 PROBE_MARGIN = 3e-3
 # column 1 is imbalanced against its read by six offset sigmas of bitline split
@@ -563,8 +567,9 @@ def probe_steps(timeline):
     """Steps that put column 0 near its flip point and column 1 six sigmas off, in the second read.
 
     The first read calibrates them. Column 0 reads with no step and column 1 with a reference
-    step, and each split is held, the latch split where the sample ends and the bitline split
-    where PWR rises. The second read scales both steps from those holds.
+    step, and the latch and bitline splits of both are held where the sample ends (the word
+    line is closed by then, so the bitline split is the one at PWR). The second read scales
+    both steps from those holds, each clamped to three times the supply.
     """
     first, second, stop = timeline.edges[2], timeline.edges[3], timeline.edges[4]
     lines = ["* calibration of the probe steps, held from the first read",
@@ -572,21 +577,22 @@ def probe_steps(timeline):
              f"{(second - 1e-9) * 1e9:.4f}n 1 {(second - 0.99e-9) * 1e9:.4f}n 0)",
              f"vsecond SECOND 0 pwl(0 0 {(second - 1e-9) * 1e9:.4f}n 0 {(second - 0.99e-9) * 1e9:.4f}n 1 "
              f"{(stop - 1e-9) * 1e9:.4f}n 1 {(stop - 0.99e-9) * 1e9:.4f}n 0)"]
-    gates = {"LATCH": "v(xcore.SMP_N) < v(VDD)/2", "LINE": "v(xcore.PWR) < v(VDD)/2"}
     for column in (0, 1):
         inner = f"xcore.xcolumn{column}"
         splits = {"LATCH": f"v({inner}.OUT) - v({inner}.OUTB)", "LINE": f"v({inner}.BL) - v({inner}.BLB)"}
-        for kind, gate in gates.items():
+        for kind, split in splits.items():
             node = f"HELD_{kind}{column}"
-            # tracks with a 10 ps constant while the gate is open in the first read, then holds
-            lines.append(f"b{node.lower()} 0 {node} i=(v(FIRST) > 0.5 && {gate}) ? 0.1 * ({splits[kind]} - v({node})) : 0")
+            # tracks with a 5 ps constant while the first read samples, then holds
+            lines.append(f"b{node.lower()} 0 {node} i=(v(FIRST) > 0.5 && v(xcore.SMP_N) < v(VDD)/2) ? "
+                         f"0.2 * ({split} - v({node})) : 0")
             lines.append(f"c{node.lower()} {node} 0 1p")
     reference = "0.5 * v(VDD)"
+    near = f"{reference} * (-{PROBE_MARGIN} - v(HELD_LATCH0)) / max(v(HELD_LATCH1) - v(HELD_LATCH0), 1e-3)"
+    six = f"{reference} * {PROBE_SIGMAS_V:g} / max(v(HELD_LINE1) - v(HELD_LINE0), 1e-3)"
     lines += [
-        "bstep0 PROBE_STEP0 0 v=v(SECOND) * v(xcore.PCHI_N) / v(VDD) * "
-        f"{reference} * (-{PROBE_MARGIN} - v(HELD_LATCH0)) / (v(HELD_LATCH1) - v(HELD_LATCH0) + 1e-6)",
-        "bstep1 PROBE_STEP1 0 v=v(xcore.PCHI_N) / v(VDD) * "
-        f"(v(FIRST) * {reference} + v(SECOND) * {reference} * {PROBE_SIGMAS_V:g} / (v(HELD_LINE1) - v(HELD_LINE0) + 1e-6))",
+        f"bstep0 PROBE_STEP0 0 v=-v(SECOND) * v(xcore.PCHI_N) / v(VDD) * min(max({near}, 0), 3 * v(VDD))",
+        f"bstep1 PROBE_STEP1 0 v=-v(xcore.PCHI_N) / v(VDD) * "
+        f"(v(FIRST) * {reference} + v(SECOND) * min(max({six}, 0), 3 * v(VDD)))",
         ".global PROBE_STEP0 PROBE_STEP1",
     ]
     return lines

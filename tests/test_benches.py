@@ -136,7 +136,7 @@ def test_q_hold_watches_the_second_read_against_each_stored_bit():
     assert (start, stop) == (35.0, 45.0)
 
 
-def test_q_hold_steps_two_columns_onto_bl():
+def test_q_hold_steps_two_columns_onto_blb():
     deck = benches.q_hold_deck().splitlines()
     columns = [line for line in deck if line.startswith("xcolumn")]
     assert len(columns) == 16
@@ -145,8 +145,8 @@ def test_q_hold_steps_two_columns_onto_bl():
     assert all(line.endswith(" VSS lyssram_column") for line in columns[2:])
     probe = deck[deck.index(next(line for line in deck if line.startswith(".subckt lyssram_column_probe"))):]
     probe = probe[:probe.index(".ends lyssram_column_probe")]
-    assert any(line.startswith("cprobe STEP BL ") for line in probe)
-    assert any(line.startswith("cbalance BLB VSS ") for line in probe)
+    assert any(line.startswith("cprobe STEP BLB ") for line in probe)
+    assert any(line.startswith("cbalance BL VSS ") for line in probe)
     split = next(line for line in deck if line.startswith(".meas tran latch0 "))
     assert "v(xcore.xcolumn0.OUT)-v(xcore.xcolumn0.OUTB)" in split
 
@@ -160,7 +160,7 @@ def test_q_hold_calibrates_in_the_first_read_and_steps_in_the_second():
     assert "34.0000n 0 34.0100n 1 44.0000n 1 44.0100n 0" in second
     step0 = next(line for line in deck if line.startswith("bstep0 "))
     step1 = next(line for line in deck if line.startswith("bstep1 "))
-    assert step0.startswith("bstep0 PROBE_STEP0 0 v=v(SECOND) * v(xcore.PCHI_N)")
+    assert step0.startswith("bstep0 PROBE_STEP0 0 v=-v(SECOND) * v(xcore.PCHI_N)")
     assert "HELD_LATCH0" in step0 and "HELD_LATCH1" in step0 and "FIRST" not in step0
     assert "v(FIRST) * " in step1 and "HELD_LINE1" in step1 and "0.072" in step1
     held = next(line for line in deck if line.startswith("bheld_latch0 "))

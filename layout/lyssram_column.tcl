@@ -737,24 +737,27 @@ set spine_right [expr {$cell_w - 0.40}]
 rail_via $spine_left $vdd_rail_2
 rail_via $spine_right $vdd_rail_2
 
-# output latch, detector pull-ups, powered through PWR_N
-set detect_items [list c [list g $ol_detect_p_w $ol_l] d [list g $ol_arm_w $ol_l] c \
-    [list g $ol_arm_w $ol_l] d [list g $ol_detect_p_w $ol_l] c]
+# output latch, detector pull-ups, cut from set and reset by PWR_N
+set detect_items [list c [list g $ol_arm_w $ol_l] d [list g $ol_detect_p_w $ol_l] c \
+    [list g $ol_detect_p_w $ol_l] d [list g $ol_arm_w $ol_l] c]
 set da_y [expr {$vdd_rail_2 + $tap_h / 2.0 + 0.47}]
 set p [strip p [centred $detect_items] $da_y $detect_items]
-lassign $p da_reset da_gout - da_garm_l da_vdd da_garm_r - da_goutb da_set
-vwire m1 $da_vdd [expr {$da_y + 0.15}] $vdd_rail_2 0.16
+lassign $p da_reset da_garm_l - da_gout da_vdd da_goutb - da_garm_r da_set
+# the supply comes down on metal 2, which leaves metal 1 to the gate contacts above the row
+via1 $da_vdd [expr {$da_y + 0.15}] h
+via1 $da_vdd $vdd_rail_2 h
+vwire m2 $da_vdd $vdd_rail_2 [expr {$da_y + 0.15}] $m2_w
 
 # out and outb reach the detector gates from above
 set da_pad_y [expr {$da_y - 0.22}]
-set da_out_pc [expr {$da_gout - 0.05}]
-set da_outb_pc [expr {$da_goutb + 0.05}]
+set da_out_pc [expr {$da_gout + 0.015}]
+set da_outb_pc [expr {$da_goutb - 0.015}]
 poly_line $da_gout $da_pad_y $da_y
 poly_line $da_goutb $da_pad_y $da_y
 polycont $da_out_pc $da_pad_y h
 polycont $da_outb_pc $da_pad_y h
-hwire m1 $da_out_pc $out_m2 $da_pad_y 0.16
-hwire m1 $outb_m2 $da_outb_pc $da_pad_y 0.16
+hwire m1 $out_m2 $da_out_pc $da_pad_y 0.16
+hwire m1 $da_outb_pc $outb_m2 $da_pad_y 0.16
 via1 $out_m2 $da_pad_y h
 via1 $outb_m2 $da_pad_y h
 m1_patch [expr {$out_m2 - 0.1}] $da_pad_y h

@@ -27,10 +27,20 @@ Output latch opened on a fixed delay
    nodes on their data gates. At ff_hot OLE rose 22 ps after the losing node fell below
    0.3 V, and in a column near balance both stacks would conduct while both nodes were still
    high. Each stack is now a single NMOS driven by a detector, an inverter on the opposite
-   latch node whose pull-up is a PMOS gated by PWR_N. The detector trips well below the
+   latch node whose pull-up passes a PMOS gated by PWR_N. The detector trips well below the
    winning node's droop, so a stack opens only on a decided latch, and OLE no longer reaches
    the column. The latch_open_level row holds the losing node's level while a stack can
    conduct.
+
+Previous decision kept on the detector arms
+   The first detectors took their pull-up through a PMOS gated by PWR_N from VDD to an arm
+   node, with the input PMOS between the arm and the output. The arms float while the latch is
+   off, at levels set by the previous decision, and when PWR_N fell their steps reached OUT and
+   OUTB through the input gates. The offset bench at tt, with EQ held 2.85 ns, moved the flip
+   point by 10.7 mV between the two previous decisions, and by 1.3 mV with the old output
+   latch. The PWR_N device now sits on the output side, so each input PMOS has its source on
+   VDD and its drain at VDD before every read, and the shift is 0.24 mV at tt and 0.20 mV at
+   fs_hot.
 
 Keeper fight in the output latch
    The 0.3 um stacks overpowered the 0.15/0.3 um keepers on every flip, 104 fJ of crowbar a
@@ -298,6 +308,15 @@ Offset bench equalized for 1 ns only
    nominal devices and a shift of 1.78 mV between the two previous decisions. The tail hold is
    slow at ss_cold as well: the tail is at 0.68 V when the precharge lets go and at 1.10 V at
    the end of the sample, and the drift it puts on the bitlines is 1.05 mV.
+
+Offset bench equalized longer than the macro
+   The macro leaves EQ high for only 2.84 ns between two reads at ss_cold (3.26 ns at fs_hot,
+   3.4 ns at sf_cold), and the bench's 4 ns hid what the equalizer leaves. The bench now holds
+   EQ 2.85 ns at every corner. Run nominally at each corner on this change, the previous
+   decision moves the flip point by 0.24 mV at tt and 0.20 mV at fs_hot. At
+   ss_cold and sf_cold it moves it by more than the second search's 0.3 fF (about 18 mV), and
+   the bench stops with an error, as it did at ss_cold with the sense amplifier before this change.
+   This is the residue that the latch_residue row holds.
 
 Memory of the last decision at ss, 1.08 V and 105 C
    With EQ held as in the macro, the offset bench still failed at ss, 1.08 V and 105 C (a

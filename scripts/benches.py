@@ -556,7 +556,7 @@ def probe_column():
 
 PROBE_COUPLING = "8f"
 # the near column sits this far from its flip point, in latch split at the end of the sample
-PROBE_MARGIN = 3e-3
+PROBE_MARGIN = 5e-3
 # column 1 is imbalanced against its read by six offset sigmas of bitline split
 PROBE_SIGMAS_V = SIGMAS * OFFSET_SIGMA_MV * 1e-3
 # a stack can conduct once its gate is a fifth of the supply high
@@ -564,14 +564,14 @@ STACK_ON = 0.2
 
 
 def probe_steps(timeline):
-    """Steps that put column 0 near its flip point and column 1 six sigmas off, in the second read.
+    """Steps that put column 0 near its flip point and column 1 six sigmas off, in the third read.
 
-    The first read calibrates them. Column 0 reads with no step and column 1 with a reference
+    The second read calibrates them, after a read of the same word as the third. Column 0 reads with no step and column 1 with a reference
     step, and the latch and bitline splits of both are held where the sample ends (the word
     line is closed by then, so the bitline split is the one at PWR). The second read scales
     both steps from those holds, each clamped to three times the supply.
     """
-    first, second, stop = timeline.edges[2], timeline.edges[3], timeline.edges[4]
+    first, second, stop = timeline.edges[3], timeline.edges[4], timeline.edges[5]
     lines = ["* calibration of the probe steps, held from the first read",
              f"vfirst FIRST 0 pwl(0 0 {(first - 1e-9) * 1e9:.4f}n 0 {(first - 0.99e-9) * 1e9:.4f}n 1 "
              f"{(second - 1e-9) * 1e9:.4f}n 1 {(second - 0.99e-9) * 1e9:.4f}n 0)",
@@ -602,7 +602,7 @@ def q_hold_deck():
     address = 5
     # bits 0 and 1 read 0 against their steps; the other bits hold 0s and 1s
     word = 0x6C90
-    cycles = [cycle(), cycle("write", address, word), cycle("read", address), cycle("read", address), cycle()]
+    cycles = [cycle(), cycle("write", address, word)] + [cycle("read", address) for _ in range(3)] + [cycle()]
     timeline = Timeline(cycles)
     timeline.levels = enable_waves(timeline)
     core = core_spice.core("lyssram_core_probe", dict.fromkeys(("buffers", "rows", "timing", "columns"), "VDD"))
@@ -614,9 +614,9 @@ def q_hold_deck():
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core_probe", ""]
     lines += probe_steps(timeline) + [""]
 
-    # the second read, from its edge to the next
-    start = timeline.edges[3]
-    stop = timeline.edges[4]
+    # the third read, from its edge to the next
+    start = timeline.edges[4]
+    stop = timeline.edges[5]
     window = f"from={start * 1e9:.4f}n to={stop * 1e9:.4f}n"
     excursions = []
     for bit in range(BITS):
@@ -652,7 +652,7 @@ def q_hold_deck():
                      f"max(v({inner}.xlatch.set), v({inner}.xlatch.reset)) > {STACK_ON} * v(VDD)) ? v({inner}.OUT) : 0")
         lines.append(f".meas tran open{column} max v(OPEN{column}) {window}")
     lines.append(".meas tran open_level_pct param='100 * max(open0, open1) / vdd'")
-    checks, totals = reads_checked(timeline, [(2, word), (3, word)], 2, "read")
+    checks, totals = reads_checked(timeline, [(2, word), (3, word), (4, word)], 2, "read")
     lines += checks
     lines.append(f".meas tran errors param='{' + '.join(totals)}'")
     # a step of 0.1 ns stalls with a timestep too small before the first edge at ss_cold

@@ -132,8 +132,8 @@ def test_q_hold_watches_the_second_read_against_each_stored_bit():
     assert not any(line.startswith(".meas tran q0_low ") or line.startswith(".meas tran q4_high ") for line in deck)
     start = float(high.split("from=")[1].split("n")[0])
     stop = float(high.split("to=")[1].split("n")[0])
-    # idle, write, read, read, idle from 5 ns on a 10 ns clock
-    assert (start, stop) == (35.0, 45.0)
+    # idle, write, read, read, read, idle from 5 ns on a 10 ns clock
+    assert (start, stop) == (45.0, 55.0)
 
 
 def test_q_hold_steps_two_columns_onto_blb():
@@ -151,13 +151,13 @@ def test_q_hold_steps_two_columns_onto_blb():
     assert "v(xcore.xcolumn0.OUT)-v(xcore.xcolumn0.OUTB)" in split
 
 
-def test_q_hold_calibrates_in_the_first_read_and_steps_in_the_second():
+def test_q_hold_calibrates_in_the_second_read_and_steps_in_the_third():
     deck = benches.q_hold_deck().splitlines()
     first = next(line for line in deck if line.startswith("vfirst "))
     second = next(line for line in deck if line.startswith("vsecond "))
     # each window opens a nanosecond before its read's edge, while the precharge holds the bitlines
-    assert "24.0000n 0 24.0100n 1 34.0000n 1 34.0100n 0" in first
-    assert "34.0000n 0 34.0100n 1 44.0000n 1 44.0100n 0" in second
+    assert "34.0000n 0 34.0100n 1 44.0000n 1 44.0100n 0" in first
+    assert "44.0000n 0 44.0100n 1 54.0000n 1 54.0100n 0" in second
     step0 = next(line for line in deck if line.startswith("bstep0 "))
     step1 = next(line for line in deck if line.startswith("bstep1 "))
     assert step0.startswith("bstep0 PROBE_STEP0 0 v=-v(SECOND) * v(xcore.PCHI_N)")

@@ -50,8 +50,8 @@ Keeper fight in the output latch
    with the series PMOS and 17.4 fJ without it.
 
 Latch nodes held apart by the floating rails
-   The equalizer still leaves 180 mV between OUT and OUTB at ss_cold in the residue bench
-   (EQ high 3.02 ns, extracted slice). After PWR falls the header's drain stays near 0.94 V
+   The equalizer still leaves 180 mV between OUT and OUTB at ss_cold and 101 mV at sf_cold
+   in the residue bench (EQ high 3.02 and 3.55 ns, extracted slice). After PWR falls the header's drain stays near 0.94 V
    and the tail near 0.38 V, so the unpowered latch keeps a weak regeneration that holds the
    nodes apart while the NMOS equalizer, at mid-supply with its body effect, is nearly off.
    In hand runs of the offset deck's circuit at ss_cold with a second read of the opposite

@@ -555,8 +555,9 @@ def probe_column():
 
 
 PROBE_COUPLING = "8f"
-# the near column sits this far from its flip point, in latch split at the end of the sample
-PROBE_MARGIN = 5e-3
+# the near column is aimed this far from its flip point, in latch split at the end of the
+# sample; the linear calibration overshoots toward the flip point by 4 to 9 mV
+PROBE_MARGIN = 12e-3
 # column 1 is imbalanced against its read by six offset sigmas of bitline split
 PROBE_SIGMAS_V = SIGMAS * OFFSET_SIGMA_MV * 1e-3
 # a stack can conduct once its gate is a fifth of the supply high

@@ -42,6 +42,15 @@ Previous decision kept on the detector arms
    VDD and its drain at VDD before every read, and the shift is 0.24 mV at tt and 0.20 mV at
    fs_hot.
 
+Both stacks open near balance at ff_hot
+   With the q_hold probe column 2.8 mV of latch split from its flip point, Q of that column
+   swung fully at ff_hot in the repeated read and came back before the next edge (1316 mV,
+   q_hold bench, extracted slice). Near balance both latch nodes fall together below the
+   detectors' trip point before they separate, so both stacks open. At ss_cold, with the probe
+   8.1 mV from its flip point, Q moved 0.1 mV. The latch_open_level row reads the losing node
+   only and gives 37% there, so it does not see this case. The q_hold_glitch row stands in the
+   pending list.
+
 Keeper fight in the output latch
    The 0.3 um stacks overpowered the 0.15/0.3 um keepers on every flip, 104 fJ of crowbar a
    read. Each keeper pull-up now has a PMOS in series gated by the detector that writes its

@@ -24,8 +24,8 @@ core: spice/lyssram_core.spice
 spice/lyssram_core.spice: scripts/core_spice.py
 	python3 $< $@
 
-benches: benches/access.sp benches/pattern.sp benches/read_current.sp benches/standby.sp benches/kickback.sp benches/energy.sp \
-	benches/q_hold.sp \
+benches: benches/main.sp benches/access.sp benches/pattern.sp benches/read_current.sp benches/standby.sp benches/kickback.sp benches/energy.sp \
+	benches/q_hold.sp benches/energy_consumers.sp \
 	benches/detector.sp
 
 benches/%.sp: scripts/benches.py
@@ -89,9 +89,14 @@ PYTHON_EXE ?= python3
 picture: build/layout/lyssram_column.gds
 	$(PYTHON_EXE) scripts/render_layout.py $< doc/lyssram_column.png --width 2400 --height 140 --rotate
 
-# the controller bench, then a write and a read at typical with the controller on transistors
+# the controller bench, then one word written and read back at typical, with the controller's
+# register-transfer design driving the core on transistors; fails on any bit read wrong
+SIM_OUT ?= build/sim
 sim: all ctrl-bench
-	signoff sim signoff/lyssram.toml access --corner tt
+	signoff sim signoff/lyssram.toml main --corner tt --out $(SIM_OUT)
+	@awk '$$1 ~ /^(word_written|word_read)$$/ { printf "%s = 0x%04X\n", $$1, $$3 } \
+		$$1 == "errors" { print "bits read wrong = " $$3 + 0; seen = 1; wrong = $$3 + 0 } \
+		END { exit !(seen && wrong == 0) }' $(SIM_OUT)/spec/main/tt/run.log
 
 # the project's own check of LU.b and the wide-metal spacing on the drawn slice
 rules: build/layout/lyssram_column.gds

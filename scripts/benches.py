@@ -194,58 +194,120 @@ def access_deck():
             names.append(name)
     lines.append(f".meas tran t_access_s param='{nested('max', names)}'")
     lines.append(".meas tran t_access_ns param='t_access_s * 1e9'")
+
+    # the clock gate's delay, which the benches that run the controller through d_cosim copy
+    window = f"td={(timeline.edges[3] - 1e-9) * 1e9:.4f}n"
+    lines.append(f".meas tran t_enable_s trig v(CLK) val='vdd/2' rise=1 {window} "
+                 f"targ v(xdut.WLEN) val='vdd/2' rise=1 {window}")
+    lines.append(".meas tran t_enable_ps param='t_enable_s * 1e12'")
     lines += control(timeline.stop, "0.1n")
     return "\n".join(lines) + "\n"
+
+
+# The controller's register-transfer design stands in for its kit cells through d_cosim. Its
+# outputs change this long after CLK crosses 70% of the supply, which with the output bridge's
+# edge and the kit buffer behind it puts each enable at mid-supply when the synthesized
+# controller's clock gates do at tt (access bench, t_enable_ps).
+COSIM_DELAY = 150e-12
+
+
+def cosim_controller():
+    lines = [
+        "* controller register-transfer design through d_cosim",
+        f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/ctrl/lyssram_ctrl.vvp\"] "
+        f"delay={COSIM_DELAY * 1e12:g}p",
+        ".model to_digital adc_bridge(in_low='vdd*0.3' in_high='vdd*0.7' rise_delay=1p fall_delay=1p)",
+        ".model to_analog dac_bridge(out_low=0 out_high='vdd' t_rise=50p t_fall=50p)",
+    ]
+    digital_in = " ".join(f"{pin}_DIGITAL" for pin in INPUT_PINS)
+    digital_out = " ".join(f"{pin}_DIGITAL" for pin in CORE_PINS)
+    lines.append(f"abridge_in [{' '.join(f'{pin}_BENCH' for pin in INPUT_PINS)}] [{digital_in}] to_digital")
+    lines.append(f"acontroller [{digital_in}] [{digital_out}] controller")
+    lines.append(f"abridge_out [{digital_out}] [{' '.join(f'{pin}_LEVEL' for pin in CORE_PINS)}] to_analog")
+    lines.append("* controller outputs reach the core through kit buffers on the controller supply")
+    for pin in CORE_PINS:
+        lines.append(f"xdrive_{pin.lower()} {pin} {pin}_LEVEL VDDC 0 sg13g2_buf_1")
+    for pin in ("PCH_N", "WLEN", "SENSE", "WREN"):
+        lines.append(f"cwire_{pin.lower()} {pin} 0 3f")
+    return lines
+
+
+def bench_sources(timeline):
+    """The bench's input waves, straight into the controller's input bridge."""
+    lines = []
+    for line in sources(timeline, INPUT_PINS, "VBENCH"):
+        if line.startswith("vsource_"):
+            name, node, wave = line.split(" ", 2)
+            lines.append(f"{name} {node.replace('_SOURCE', '_BENCH')} {wave}")
+    return lines
+
+
+def cosim_core(title, timeline):
+    lines = header(title, CORE_FILES) + cosim_controller() + [""]
+    lines += bench_sources(timeline) + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
+    return lines
+
+
+# the largest step of the pattern bench; the core idles for most of each cycle, and every edge
+# and event still sets its own time point
+PATTERN_STEP = "0.5n"
+
+
+def saved(nodes):
+    # only what the measures read, so each time point stores a few vectors
+    return [".save " + " ".join(f"v({node})" for node in nodes)]
 
 
 def pattern_deck():
     words = pattern_words()
     check_pattern(words)
-    cycles = [cycle(reset=True), cycle(), cycle()]
+    # idle cycles only need their edges, so they are short
+    quiet = 5e-9
+    cycles = [cycle(reset=True, period=quiet), cycle(period=quiet), cycle(period=quiet)]
     cycles += [cycle("write", address, words[address]) for address in range(WORDS)]
     # reset falls in the middle of a write to word 6, with the word line open
     interrupted = 6
     cycles.append(cycle("write", interrupted, words[interrupted] ^ 0xFFFF, reset_at=2.5e-9))
-    cycles += [cycle(reset=True), cycle(), cycle()]
+    cycles += [cycle(reset=True, period=quiet), cycle(period=quiet), cycle(period=quiet)]
     first_read = len(cycles)
     cycles += [cycle("read", address) for address in range(WORDS)]
-    cycles.append(cycle())
+    # the last read is sampled just before this edge
+    cycles.append(cycle(period=1e-9))
     timeline = Timeline(cycles)
 
-    lines = header("lyssram pattern, 16 distinct words written and read back, reset during a write",
-                   CORE_FILES)
-    lines += [
-        "* controller register-transfer design through d_cosim",
-        ".model controller d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/ctrl/lyssram_ctrl.vvp\"]",
-        ".model to_digital adc_bridge(in_low='vdd*0.3' in_high='vdd*0.7' rise_delay=1p fall_delay=1p)",
-        ".model to_analog dac_bridge(out_low=0 out_high='vdd' t_rise=50p t_fall=50p)",
-    ]
-    digital_in = " ".join(f"{pin}_DIGITAL" for pin in INPUT_PINS)
-    outputs = [f"AQ{bit}" for bit in range(4)] + [f"DQ{bit}" for bit in range(BITS)] + ["PCH_N", "WLEN", "SENSE", "WREN"]
-    digital_out = " ".join(f"{pin}_DIGITAL" for pin in outputs)
-    lines.append(f"abridge_in [{' '.join(f'{pin}_BENCH' for pin in INPUT_PINS)}] [{digital_in}] to_digital")
-    lines.append(f"acontroller [{digital_in}] [{digital_out}] controller")
-    lines.append(f"abridge_out [{digital_out}] [{' '.join(f'{pin}_LEVEL' for pin in outputs)}] to_analog")
-    lines.append("* controller outputs reach the core through kit buffers on the controller supply")
-    for pin in outputs:
-        lines.append(f"xdrive_{pin.lower()} {pin} {pin}_LEVEL VDDC 0 sg13g2_buf_1")
-    for pin in ("PCH_N", "WLEN", "SENSE", "WREN"):
-        lines.append(f"cwire_{pin.lower()} {pin} 0 3f")
-    lines += [""]
-    for line in sources(timeline, INPUT_PINS, "VBENCH"):
-        if line.startswith("vsource_"):
-            parts = line.split(" ", 2)
-            pin = parts[1].replace("_SOURCE", "")
-            lines.append(f"{parts[0]} {pin}_BENCH {parts[2]}")
-    lines += trim_ties("VBENCH") + output_loads("VBENCH")
-    lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
-
+    lines = cosim_core("lyssram pattern, 16 distinct words written and read back, reset during a write", timeline)
     expected = [(first_read + address, words[address]) for address in range(WORDS) if address != interrupted]
     checks, totals = reads_checked(timeline, expected, first_read, "read")
     lines += checks
     lines.append(f".meas tran errors param='{' + '.join(totals)}'")
     lines += write_release(timeline)
-    lines += control(timeline.stop, "0.2n")
+    lines += saved([f"Q{bit}" for bit in range(BITS)] + ["xcore.WRI", "xcore.PCHI_N"])
+    lines += control(timeline.stop, PATTERN_STEP, COSIM_SETTINGS)
+    return "\n".join(lines) + "\n"
+
+
+def main_deck():
+    address = 5
+    word = 0xA5C3
+    quiet = 5e-9
+    cycles = [cycle(reset=True, period=quiet), cycle(period=quiet), cycle(period=quiet),
+              cycle("write", address, word), cycle("read", address), cycle(period=1e-9)]
+    timeline = Timeline(cycles)
+    lines = cosim_core("lyssram main job, one word written and read back", timeline)
+
+    checks, totals = reads_checked(timeline, [(4, word)], 4, "read")
+    lines += checks
+    lines.append(f".meas tran errors param='{' + '.join(totals)}'")
+    lines.append(f".meas tran word_written param='{word}'")
+    bits = [f"{1 << bit} * (read0_q{bit} > vdd/2 ? 1 : 0)" for bit in range(BITS)]
+    lines.append(f".meas tran word_read param='{' + '.join(bits)}'")
+    window = f"td={(timeline.edges[3] - 1e-9) * 1e9:.4f}n"
+    lines.append(f".meas tran t_enable_s trig v(CLK_BENCH) val='vdd/2' rise=1 {window} "
+                 f"targ v(WLEN) val='vdd/2' rise=1 {window}")
+    lines.append(".meas tran t_enable_ps param='t_enable_s * 1e12'")
+    lines += saved([f"Q{bit}" for bit in range(BITS)] + ["CLK_BENCH", "WLEN"])
+    lines += control(timeline.stop, PATTERN_STEP, COSIM_SETTINGS)
     return "\n".join(lines) + "\n"
 
 
@@ -531,6 +593,108 @@ def energy_deck():
     return "\n".join(lines) + "\n"
 
 
+# Wiring of one column on its own nets, fF, summed from the extraction of the drawn slice with
+# every coupling counted to ground. The nets inside the leaves carry none.
+COLUMN_WIRING = {"BL": 13.2, "BLB": 13.3, "OUT": 3.9, "OUTB": 4.0, "Q": 1.3,
+                 "PCHI_N": 0.7, "WRI": 0.9, "D": 0.8, "EQ": 0.7, "SMP_N": 0.7, "PWR": 0.6, "PWR_N": 0.3,
+                 "OLE": 0.8, **{f"WL{row}": 0.9 for row in range(WORDS)}}
+
+# each consumer's supply; the leaves of the column are named by their instance prefix
+CONSUMERS = {"latches": "output latches with Q", "sense": "sense amplifiers",
+             "precharge": "precharge (bitline restore)", "cells": "bitcells and write drivers",
+             "rows": "decoder with replica", "phase": "phase generator", "delay": "delay line",
+             "buffers": "core input buffers"}
+COLUMN_LEAVES = {"xcell": "cells", "xwrite": "cells", "xprecharge": "precharge", "xsense": "sense", "xlatch": "latches"}
+
+
+def supply(consumer):
+    return f"VDD_{consumer.upper()}"
+
+
+def consumer_column():
+    """The schematic column with each leaf on its consumer's supply and the wiring as estimates."""
+    text = (ROOT / "spice" / "lyssram_column.spice").read_text().replace("\n+", "")
+    column_supplies = list(dict.fromkeys(supply(consumer) for consumer in COLUMN_LEAVES.values()))
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith(".subckt lyssram_column "):
+            words[1] = "lyssram_column_consumers"
+            words[words.index("VDD"):words.index("VDD") + 1] = column_supplies
+        elif line.startswith("x"):
+            prefix = next(prefix for prefix in COLUMN_LEAVES if line.startswith(prefix))
+            words = [supply(COLUMN_LEAVES[prefix]) if word == "VDD" else word for word in words]
+        elif line.startswith(".ends"):
+            lines.append("* estimated wiring")
+            lines += [f"cwire_{net.lower()} {net} VSS {value}f" for net, value in COLUMN_WIRING.items()]
+            words = [".ends", "lyssram_column_consumers"]
+        lines.append(" ".join(words))
+    return lines, column_supplies
+
+
+def consumer_core():
+    column, column_supplies = consumer_column()
+    groups = {"buffers": supply("buffers"), "rows": supply("rows"), "timing": supply("phase"), "columns": "COLUMNS"}
+    core = core_spice.core("lyssram_core_consumers", groups)
+    lines = []
+    for line in core:
+        if line.startswith(".subckt"):
+            line = line.replace(" COLUMNS ", f" {supply('delay')} {' '.join(column_supplies)} ")
+        elif line.startswith("xdelay "):
+            line = line.replace(f" {supply('phase')} VSS lyssram_delay_line", f" {supply('delay')} VSS lyssram_delay_line")
+        elif line.startswith("xcolumn"):
+            line = line.replace(" COLUMNS VSS lyssram_column", f" {' '.join(column_supplies)} VSS lyssram_column_consumers")
+        lines.append(line)
+    ports = lines[0].split()
+    assert all(supply(consumer) in ports for consumer in CONSUMERS), "a consumer without its supply"
+    assert not any(" COLUMNS " in line or line.endswith(" lyssram_column") for line in lines), "a column left whole"
+    return column + [""] + lines, [word for word in ports if word.startswith("VDD_")]
+
+
+def energy_consumers_deck():
+    words = [0x5555, 0xAAAA]
+    cycles = [cycle(), cycle("write", 0, words[0]), cycle("write", 1, words[1])]
+    cycles += [cycle("read", index % 2) for index in (1, 0, 1, 0)] + [cycle()]
+    timeline = Timeline(cycles)
+    timeline.levels = enable_waves(timeline)
+    core, ports = consumer_core()
+    lines = [
+        "lyssram read energy by consumer, schematic column with estimated wiring",
+        KIT_CELLS,
+        ".include $ROOT/spice/lyssram_buffer.spice",
+        "",
+        "vbench VBENCH 0 {vdd}",
+        "vsupply VDD 0 {vdd}",
+        "* each consumer draws through its own ammeter from the one supply",
+    ]
+    consumers = [port[len("VDD_"):].lower() for port in ports]
+    for consumer in consumers:
+        lines.append(f"vmeter_{consumer} {supply(consumer)} VDD 0")
+    lines += [""] + core
+    lines += sources(timeline, CORE_PINS, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
+    lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} {' '.join(ports)} 0 "
+              "lyssram_core_consumers", ""]
+
+    # the last two reads each flip every output; energy is averaged over them
+    start = timeline.edges[5] - 1e-9
+    stop = timeline.edges[7] - 1e-9
+    window = f"from={start * 1e9:.4f}n to={stop * 1e9:.4f}n"
+    for consumer in consumers:
+        lines.append(f".meas tran q_{consumer} integ i(vmeter_{consumer}) {window}")
+        lines.append(f".meas tran e_{consumer}_fj param='-q_{consumer} * vdd / 2 * 1e15'")
+    lines.append(f".meas tran e_read_fj param='{' + '.join(f'e_{consumer}_fj' for consumer in consumers)}'")
+    # the supply's own integral, against the sum of its consumers
+    lines.append(f".meas tran q_supply integ i(vsupply) {window}")
+    lines.append(".meas tran e_supply_fj param='-q_supply * vdd / 2 * 1e15'")
+    lines.append(".meas tran e_unassigned_fj param='e_supply_fj - e_read_fj'")
+    expected = [(3 + index, words[(1, 0, 1, 0)[index]]) for index in range(4)]
+    checks, totals = reads_checked(timeline, expected, 3, "read")
+    lines += checks
+    lines.append(f".meas tran errors param='{' + '.join(totals)}'")
+    lines += control(timeline.stop, "0.1n")
+    return "\n".join(lines) + "\n"
+
+
 def probe_column(imbalance):
     """The column slice with a charge step onto BL at each precharge release, against a read of 0."""
     text = (ROOT / "spice" / "lyssram_column.spice").read_text()
@@ -608,14 +772,20 @@ def nested(function, names):
     return text
 
 
-def control(stop, max_step):
+def control(stop, max_step, settings=()):
     # batch mode runs the .tran line by itself, after the control block; a run there would repeat it
-    return ["", f".tran 10p {stop * 1e9:.3f}n 0 {max_step} uic", ".control", "set num_threads=1", ".endc", ".end"]
+    return ["", f".tran 10p {stop * 1e9:.3f}n 0 {max_step} uic", ".control", "set num_threads=1", *settings,
+            ".endc", ".end"]
 
 
-DECKS = {"access": access_deck, "pattern": pattern_deck, "read_current": read_current_deck,
+# With an XSPICE device in the deck ngspice cuts trtol from 7 to 1 for the whole circuit, which
+# takes about twice the time points of the transistor benches. xtrtol keeps their 7.
+COSIM_SETTINGS = ["set xtrtol=7"]
+
+
+DECKS = {"access": access_deck, "pattern": pattern_deck, "main": main_deck, "read_current": read_current_deck,
          "standby": standby_deck, "kickback": kickback_deck, "energy": energy_deck,
-         "q_hold": q_hold_deck, "detector": detector_deck}
+         "q_hold": q_hold_deck, "detector": detector_deck, "energy_consumers": energy_consumers_deck}
 
 
 if __name__ == "__main__":

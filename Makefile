@@ -94,9 +94,11 @@ picture: build/layout/lyssram_column.gds
 SIM_OUT ?= build/sim
 sim: all ctrl-bench
 	signoff sim signoff/lyssram.toml main --corner tt --out $(SIM_OUT)
-	@awk '$$1 ~ /^(word_written|word_read)$$/ { printf "%s = 0x%04X\n", $$1, $$3 } \
-		$$1 == "errors" { print "bits read wrong = " $$3 + 0; seen = 1; wrong = $$3 + 0 } \
-		END { exit !(seen && wrong == 0) }' $(SIM_OUT)/spec/main/tt/run.log
+	@awk '$$2 == "=" { value[$$1] = $$3 } \
+		END { if (!("errors" in value)) { print "the main bench gave no figures"; exit 1 } \
+			printf "written 0x%04X, read back 0x%04X, bits read wrong %d\n", \
+			value["word_written"], value["word_read"], value["errors"]; \
+			exit value["errors"] != 0 }' $(SIM_OUT)/spec/main/tt/run.log
 
 # the project's own check of LU.b and the wide-metal spacing on the drawn slice
 rules: build/layout/lyssram_column.gds

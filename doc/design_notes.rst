@@ -146,11 +146,14 @@ Kickback window
 Pattern bench at its time limit
    The pattern bench took 27 to 32 min a corner against a cap of 45 min and ran out of time at
    ss_cold on a shared machine. With an XSPICE device in a deck, ngspice lowers trtol from 7 to
-   1 for the whole circuit, and the bench took about twice the time points of the benches
-   without one. It now keeps trtol at 7 with ``set xtrtol=7``, as in every other macro bench,
-   saves only the nodes that its measures read, keeps its idle cycles to 5 ns and takes steps
-   of up to 0.5 ns where nothing moves. Lone runs took 29.4 min at tt and 31.7 min at ss_cold
-   before, and NEW_TT min and NEW_SS min after, with the same figures of both rows.
+   1 for the whole circuit, and the bench took 4.3 s of one core a simulated nanosecond at tt,
+   against 2.3 s for the energy bench, which has no controller. It now keeps trtol at 7 with
+   ``set xtrtol=7``, as every other macro bench does, saves only the nodes that its measures
+   read, keeps its idle cycles to 5 ns and takes steps of up to 0.5 ns where nothing moves. A
+   lone run of the pattern bench took 29.4 min at tt and 31.7 min at ss_cold before, and 18.1
+   and 19.9 min after. Both read no bit wrong before and after. write_release moved from 949 to
+   950 ps at tt and from 1638 to 1647 ps at ss_cold, because the controller's outputs now come
+   0.8 ns earlier.
 
 Main job over its limit on a busy machine
    ``make sim`` ran the access bench at both temperature ends, 7 min a run with the controller

@@ -92,11 +92,12 @@ Bridge delays in d_cosim
    The XSPICE bridges default to a 1 ns delay, which moved every controller output by a
    nanosecond. The bridges of the pattern bench were set to 1 ps and 50 ps edges, but the
    d_cosim model keeps a delay of its own, also 1 ns by default, so the enables still reached
-   the core 1.03 ns after CLK. The synthesized controller on transistors takes 226 ps at tt
-   from the CLK pin to WLEN at mid-supply, with the bench's clock buffer and the core's input
-   buffer as load. The model's delay is now 150 ps, which with the output bridge's edge and the
-   kit buffer behind it puts WLEN at mid-supply 226 ps after CLK (main bench, tt). The address
-   and data move with the enables in d_cosim, about 100 ps earlier than on transistors.
+   the core 1.03 ns after CLK. The synthesized controller on transistors takes 232 ps at -40 C
+   and 210 ps at 105 C from the CLK pin to WLEN at mid-supply (access bench at tt,
+   t_enable_ps). The model's delay is now 150 ps, which with the output bridge's edge and the
+   kit buffer behind it puts WLEN at mid-supply 226 ps after CLK (main bench at tt,
+   t_enable_ps). The address and data move with the enables in d_cosim, about 100 ps earlier
+   than from the controller's flip-flops on transistors.
 
 Macro benches
 -------------

@@ -96,8 +96,8 @@ Bridge delays in d_cosim
    and 210 ps at 105 C from the CLK pin to WLEN at mid-supply (access bench at tt,
    t_enable_ps). The model's delay is now 150 ps, which with the output bridge's edge and the
    kit buffer behind it puts WLEN at mid-supply 226 ps after CLK (main bench at tt,
-   t_enable_ps). The address and data move with the enables in d_cosim, about 100 ps earlier
-   than from the controller's flip-flops on transistors.
+   t_enable_ps). The address and data move with the enables in d_cosim. On transistors they come
+   about 100 ps after the enables (a hand run of the controller alone at tt, not kept).
 
 Macro benches
 -------------

@@ -210,6 +210,11 @@ def access_deck():
 # controller's clock gates do at tt (access bench, t_enable_ps).
 COSIM_DELAY = 150e-12
 
+# With an XSPICE device in the deck ngspice cuts trtol from 7 to 1 for the whole circuit, and
+# the pattern bench ran twice as long per nanosecond as the benches without one. xtrtol keeps
+# the 7 of those benches.
+COSIM_SETTINGS = ["set xtrtol=7"]
+
 
 def cosim_controller():
     lines = [
@@ -599,11 +604,8 @@ COLUMN_WIRING = {"BL": 13.2, "BLB": 13.3, "OUT": 3.9, "OUTB": 4.0, "Q": 1.3,
                  "PCHI_N": 0.7, "WRI": 0.9, "D": 0.8, "EQ": 0.7, "SMP_N": 0.7, "PWR": 0.6, "PWR_N": 0.3,
                  "OLE": 0.8, **{f"WL{row}": 0.9 for row in range(WORDS)}}
 
-# each consumer's supply; the leaves of the column are named by their instance prefix
-CONSUMERS = {"latches": "output latches with Q", "sense": "sense amplifiers",
-             "precharge": "precharge (bitline restore)", "cells": "bitcells and write drivers",
-             "rows": "decoder with replica", "phase": "phase generator", "delay": "delay line",
-             "buffers": "core input buffers"}
+# each consumer has its own supply; the leaves of the column are named by their instance prefix
+CONSUMERS = ("latches", "sense", "precharge", "cells", "rows", "phase", "delay", "buffers")
 COLUMN_LEAVES = {"xcell": "cells", "xwrite": "cells", "xprecharge": "precharge", "xsense": "sense", "xlatch": "latches"}
 
 
@@ -776,11 +778,6 @@ def control(stop, max_step, settings=()):
     # batch mode runs the .tran line by itself, after the control block; a run there would repeat it
     return ["", f".tran 10p {stop * 1e9:.3f}n 0 {max_step} uic", ".control", "set num_threads=1", *settings,
             ".endc", ".end"]
-
-
-# With an XSPICE device in the deck ngspice cuts trtol from 7 to 1 for the whole circuit, which
-# takes about twice the time points of the transistor benches. xtrtol keeps their 7.
-COSIM_SETTINGS = ["set xtrtol=7"]
 
 
 DECKS = {"access": access_deck, "pattern": pattern_deck, "main": main_deck, "read_current": read_current_deck,

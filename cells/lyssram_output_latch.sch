@@ -10,24 +10,12 @@ C {ipin.sym} -600 -340 0 0 {name=p3 lab=PWR_N}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=Q}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -250 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=MPAS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum, lets the detector drive set only while the sense latch is powered; on the output side, so arm_s is at VDD before every read and its step at PWR_N couples alike into OUT and OUTB} -360 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} -280 -30 0 0 {name=l1 lab=arm_s}
-C {lab_pin.sym} -320 0 0 0 {name=l2 lab=PWR_N}
-C {lab_pin.sym} -280 0 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} -280 30 0 0 {name=l4 lab=set}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPAR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {matches MPAS} -60 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=arm_r}
-C {lab_pin.sym} -20 0 0 0 {name=l6 lab=PWR_N}
-C {lab_pin.sym} 20 0 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 20 30 0 0 {name=l8 lab=reset}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPDS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum; in series with MPAS it trips below mid-supply, under the winning node at its droop} 240 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=VDD}
+T {source on OUT, not VDD, so set rises only once OUT is a threshold above OUTB, whatever the common mode} 240 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=OUT}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=OUTB}
 C {lab_pin.sym} 320 0 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 320 30 0 0 {name=l12 lab=arm_s}
+C {lab_pin.sym} 320 30 0 0 {name=l12 lab=set}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNDS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {minimum} 540 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=set}
@@ -36,10 +24,10 @@ C {lab_pin.sym} 620 0 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 30 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 300 0 0 {name=MPDR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches MPDS} -360 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} -280 270 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} -280 270 0 0 {name=l17 lab=OUTB}
 C {lab_pin.sym} -320 300 0 0 {name=l18 lab=OUT}
 C {lab_pin.sym} -280 300 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} -280 330 0 0 {name=l20 lab=arm_r}
+C {lab_pin.sym} -280 330 0 0 {name=l20 lab=reset}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNDR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MNDS} -60 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=reset}

@@ -30,7 +30,6 @@ set sa_sample_l 0.13
 set sa_tail_w 0.15
 set sa_tail_l 0.13
 
-set ol_arm_w 0.15
 set ol_detect_p_w 0.15
 set ol_detect_n_w 0.15
 set ol_set_w 0.2
@@ -737,40 +736,36 @@ set spine_right [expr {$cell_w - 0.40}]
 rail_via $spine_left $vdd_rail_2
 rail_via $spine_right $vdd_rail_2
 
-# output latch, detector pull-ups, cut from set and reset by PWR_N
-set detect_items [list c [list g $ol_arm_w $ol_l] d [list g $ol_detect_p_w $ol_l] c \
-    [list g $ol_detect_p_w $ol_l] d [list g $ol_arm_w $ol_l] c]
+# output latch, detector pull-ups, each with its source on the opposite latch node
+set detect_items [list c [list g $ol_detect_p_w $ol_l] c]
 set da_y [expr {$vdd_rail_2 + $tap_h / 2.0 + 0.47}]
-set p [strip p [centred $detect_items] $da_y $detect_items]
-lassign $p da_reset da_garm_l - da_gout da_vdd da_goutb - da_garm_r da_set
-# the supply comes down on metal 2, which leaves metal 1 to the gate contacts above the row
-via1 $da_vdd [expr {$da_y + 0.15}] h
-via1 $da_vdd $vdd_rail_2 h
-vwire m2 $da_vdd $vdd_rail_2 [expr {$da_y + 0.15}] $m2_w
+set p [strip p 0.30 $da_y $detect_items]
+lassign $p da_reset da_gout da_outb
+set p [strip p [expr {$cell_w - 0.30 - [strip_length $detect_items]}] $da_y $detect_items]
+lassign $p da_out da_goutb da_set
 
-# out and outb reach the detector gates from above
+# outb comes to its gate and source from above
 set da_pad_y [expr {$da_y - 0.22}]
-set da_out_pc [expr {$da_gout + 0.015}]
 set da_outb_pc [expr {$da_goutb - 0.015}]
-poly_line $da_gout $da_pad_y $da_y
 poly_line $da_goutb $da_pad_y $da_y
-polycont $da_out_pc $da_pad_y h
 polycont $da_outb_pc $da_pad_y h
-hwire m1 $out_m2 $da_out_pc $da_pad_y 0.16
-hwire m1 $da_outb_pc $outb_m2 $da_pad_y 0.16
-via1 $out_m2 $da_pad_y h
+hwire m1 $da_outb $da_outb_pc $da_pad_y 0.16
+vwire m1 $da_outb $da_pad_y [expr {$da_y + 0.15}] 0.16
 via1 $outb_m2 $da_pad_y h
-m1_patch [expr {$out_m2 - 0.1}] $da_pad_y h
 m1_patch [expr {$outb_m2 + 0.1}] $da_pad_y h
 
-# PWR_N runs down the slice edge on poly, beside the supply tie, to a bar under the arm gates
-set da_bar_y [expr {$da_y + 0.575}]
-set edge_x [expr {$cell_w - 0.115}]
-poly_line $da_garm_l $da_y $da_bar_y
-poly_line $da_garm_r $da_y $da_bar_y
-rect poly [expr {$da_garm_l - 0.065}] [expr {$da_bar_y - 0.065}] [expr {$edge_x + 0.065}] [expr {$da_bar_y + 0.065}]
-rect poly $pwr_n_pc [expr {$pwr_n_y - 0.15}] [expr {$edge_x + 0.065}] [expr {$pwr_n_y + 0.15}]
-vwire poly $edge_x $pwr_n_y $da_bar_y 0.13
+# out comes to its gate and source from below
+set da_bar_y [expr {$da_y + 0.625}]
+set da_low_y [expr {$da_y + 0.60}]
+set da_out_pc [expr {$da_outb + 0.13}]
+poly_line $da_gout [expr {$da_y + $tap_h}] $da_low_y
+hwire poly $da_gout $da_out_pc $da_low_y 0.13
+polycont $da_out_pc $da_low_y h
+# the via sits a little inside the track, clear of the reset tap
+set da_out_via [expr {$out_m2 + 0.01}]
+hwire m1 $da_out_via $da_out $da_low_y 0.16
+vwire m1 $da_out [expr {$da_y + 0.15}] $da_low_y 0.16
+via1 $da_out_via $da_low_y v
 
 # set and reset run down to the stacks on metal 3, over the state spines
 set da_tap_y [expr {$da_y + 0.45}]
@@ -792,7 +787,10 @@ set lp1_y [expr {$cut_pad_y + 0.22}]
 set p [strip p [centred $keep_p_items] $lp1_y $keep_p_items]
 lassign $p lp1_state lp1_gcut_l - lp1_gl lp1_vdd lp1_gr - lp1_gcut_r lp1_state_n
 set lp1_bottom [expr {$lp1_y + max($ol_keep_p_w, $tap_h)}]
-vwire m1 $lp1_vdd [expr {$lp1_y + 0.15}] [expr {$da_y + 0.15}] 0.16
+# the supply comes down on metal 2, over the out and outb crossings of the detector row
+via1 $lp1_vdd [expr {$lp1_y + 0.15}] h
+via1 $lp1_vdd $vdd_rail_2 h
+vwire m2 $lp1_vdd $vdd_rail_2 [expr {$lp1_y + 0.15}] $m2_w
 
 set cut_l_pc [expr {$lp1_gcut_l - 0.05}]
 set cut_r_pc [expr {$lp1_gcut_r + 0.05}]

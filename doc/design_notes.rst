@@ -54,9 +54,9 @@ Both stacks open near balance at ff_hot
    metastable level to stay off while the nodes sit there. In a DC run of the latch with its
    nodes tied and of the detector alone, which is not kept, the latch settled at 0.50 V at
    ff_hot and 0.45 V at ss_cold, while the detector took its output to a fifth of VDD at
-   0.62 V and 0.53 V of input. No sizing of the inverter mends this at
-   ss_cold: a 1.0 um pull-down with a 0.5 um long PMOS still tripped 55 mV above the
-   metastable level there. Each detector PMOS now has its source on the opposite latch node
+   0.62 V and 0.53 V of input. No sizing of the inverter mends this at ss_cold, where a
+   1.0 um pull-down with a 0.5 um long PMOS still tripped 55 mV above the metastable
+   level. Each detector PMOS now has its source on the opposite latch node
    in place of VDD (for set, source on OUT and gate on OUTB), so it conducts only once the
    two nodes are a threshold apart, whatever their common mode. The PMOS gated by PWR_N is
    gone. The detector has no path from VDD, so it draws nothing while the latch is off, and
@@ -64,6 +64,9 @@ Both stacks open near balance at ff_hot
    split of 2.2 mV at ff_hot and 9.2 mV at ss_cold, Q of the probe moves 0.09 mV and
    0.06 mV, the largest excursion of any Q is 15.1 mV and 9.7 mV, and the losing node is
    at 8.7% and 2.1% of VDD while a stack can conduct (q_hold bench, extracted slice).
+   PWR_N drives two gates fewer in each column, and a read takes 1555.7 fJ at tt against
+   1577.3 fJ before (energy bench). The kickback at ff_hot rose from 11.79 mV to 12.30 mV
+   (kickback bench).
 
 Keeper fight in the output latch
    The 0.3 um stacks overpowered the 0.15/0.3 um keepers on every flip, 104 fJ of crowbar a

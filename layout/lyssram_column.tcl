@@ -767,6 +767,10 @@ hwire m1 $da_out_via $da_out $da_low_y 0.16
 vwire m1 $da_out [expr {$da_y + 0.15}] $da_low_y 0.16
 via1 $da_out_via $da_low_y v
 
+# a supply stub under the out run, to match the rail beside the outb run above the row
+set da_stub_y [expr {$da_low_y + 0.395}]
+hwire m1 [expr {$centre - 0.25}] [expr {$centre + 0.25}] $da_stub_y 0.16
+
 # set and reset run down to the stacks on metal 3, over the state spines
 set da_tap_y [expr {$da_y + 0.45}]
 proc m2_tap {x y} {
@@ -791,6 +795,7 @@ set lp1_bottom [expr {$lp1_y + max($ol_keep_p_w, $tap_h)}]
 via1 $lp1_vdd [expr {$lp1_y + 0.15}] h
 via1 $lp1_vdd $vdd_rail_2 h
 vwire m2 $lp1_vdd $vdd_rail_2 [expr {$lp1_y + 0.15}] $m2_w
+vwire m1 $lp1_vdd [expr {$lp1_y + 0.15}] $da_stub_y 0.16
 
 set cut_l_pc [expr {$lp1_gcut_l - 0.05}]
 set cut_r_pc [expr {$lp1_gcut_r + 0.05}]

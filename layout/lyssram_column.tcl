@@ -755,7 +755,6 @@ via1 $outb_m2 $da_pad_y h
 m1_patch [expr {$outb_m2 + 0.1}] $da_pad_y h
 
 # out comes to its gate and source from below
-set da_bar_y [expr {$da_y + 0.625}]
 set da_low_y [expr {$da_y + 0.60}]
 set da_out_pc [expr {$da_outb + 0.13}]
 poly_line $da_gout [expr {$da_y + $tap_h}] $da_low_y
@@ -786,7 +785,7 @@ foreach {x contact} [list $spine_left $da_reset $spine_right $da_set] {
 # output latch, keeper pull-ups, each cut by the stack that writes its node
 set keep_p_items [list c [list g $ol_cut_w $ol_l] d [list g $ol_keep_p_w $ol_keep_p_l] c \
     [list g $ol_keep_p_w $ol_keep_p_l] d [list g $ol_cut_w $ol_l] c]
-set cut_pad_y [expr {$da_bar_y + 0.395}]
+set cut_pad_y [expr {$da_low_y + 0.42}]
 set lp1_y [expr {$cut_pad_y + 0.22}]
 set p [strip p [centred $keep_p_items] $lp1_y $keep_p_items]
 lassign $p lp1_state lp1_gcut_l - lp1_gl lp1_vdd lp1_gr - lp1_gcut_r lp1_state_n

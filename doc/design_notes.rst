@@ -61,12 +61,19 @@ Both stacks open near balance at ff_hot
    two nodes are a threshold apart, whatever their common mode. The PMOS gated by PWR_N is
    gone. The detector has no path from VDD, so it draws nothing while the latch is off, and
    it has no floating node to carry the last decision. With the probe column at a latch
-   split of 2.2 mV at ff_hot and 9.2 mV at ss_cold, Q of the probe moves 0.09 mV and
-   0.06 mV, the largest excursion of any Q is 15.1 mV and 9.7 mV, and the losing node is
+   split of 2.3 mV at ff_hot and 9.3 mV at ss_cold, Q of the probe moves 0.09 mV and
+   0.06 mV, the largest excursion of any Q is 15.0 mV and 9.7 mV, and the losing node is
    at 8.7% and 2.1% of VDD while a stack can conduct (q_hold bench, extracted slice).
    PWR_N drives two gates fewer in each column, and a read takes 1555.7 fJ at tt against
    1577.3 fJ before (energy bench). The kickback at ff_hot rose from 11.79 mV to 12.30 mV
    (kickback bench).
+
+Detector crossings loaded OUTB more than OUT
+   With each detector's source on the opposite node, out and outb cross in the detector row
+   of the slice, outb above the row beside the supply tie and out below it. The extracted
+   wiring then put 5.00 fF on OUTB and 4.91 fF on OUT, against 4.65 fF and 4.63 fF before.
+   A short supply stub under the out run, tied to the keepers' supply, brings OUT to
+   4.97 fF.
 
 Keeper fight in the output latch
    The 0.3 um stacks overpowered the 0.15/0.3 um keepers on every flip, 104 fJ of crowbar a

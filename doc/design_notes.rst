@@ -64,8 +64,8 @@ Both stacks open near balance at ff_hot
    split of 2.3 mV at ff_hot and 9.3 mV at ss_cold, Q of the probe moves 0.09 mV and
    0.06 mV, the largest excursion of any Q is 15.0 mV and 9.7 mV, and the losing node is
    at 8.7% and 2.1% of VDD while a stack can conduct (q_hold bench, extracted slice).
-   PWR_N drives two gates fewer in each column, and a read takes 1555.7 fJ at tt against
-   1577.3 fJ before (energy bench). The kickback at ff_hot rose from 11.79 mV to 12.30 mV
+   PWR_N drives two gates fewer in each column, and a read takes 1556.2 fJ at tt against
+   1577.3 fJ before (energy bench). The kickback at ff_hot rose from 11.79 mV to 12.29 mV
    (kickback bench).
 
 Detector crossings loaded OUTB more than OUT

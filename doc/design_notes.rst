@@ -66,9 +66,10 @@ Both stacks open near balance at ff_hot
    at 8.7% and 2.1% of VDD while a stack can conduct (q_hold bench, extracted slice).
    PWR_N drives two gates fewer in each column, and a read takes 1556.2 fJ at tt against
    1577.3 fJ before (energy bench). The kickback at ff_hot rose from 11.79 mV to 12.29 mV
-   (kickback bench). A stack now opens only once the nodes are a PMOS threshold apart, and
-   the detector charges set from the winning node while it is still rising, so the read
-   access at ss_cold and 105 C rose from 4.51 ns to 4.72 ns (access bench).
+   (kickback bench). A stack now opens only once the nodes are a PMOS threshold apart, so
+   the read access at ss_cold and 105 C rose from 4.51 ns to 4.72 ns (access bench), and
+   from 3.90 ns to 4.03 ns on the schematic. Detector PMOS of 0.3 um in place of 0.15 um
+   gave the same 4.03 ns there, so the wait is for the split and not for the pull-up.
 
 Detector crossings loaded OUTB more than OUT
    With each detector's source on the opposite node, out and outb cross in the detector row

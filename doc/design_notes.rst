@@ -27,9 +27,8 @@ Output latch opened on a fixed delay
    nodes on their data gates. At ff_hot OLE rose 22 ps after the losing node fell below
    0.3 V, and in a column near balance both stacks would conduct while both nodes were still
    high. Each stack is now a single NMOS driven by a detector, an inverter on the opposite
-   latch node whose pull-up passes a PMOS gated by PWR_N. The detector trips well below the
-   winning node's droop, so a stack opens only on a decided latch, and OLE no longer reaches
-   the column. The latch_open_level row holds the losing node's level while a stack can
+   latch node whose pull-up passed a PMOS gated by PWR_N in the first cut, and OLE no longer
+   reaches the column. That detector still opened both stacks near balance (see below). The latch_open_level row holds the losing node's level while a stack can
    conduct.
 
 Previous decision kept on the detector arms
@@ -257,6 +256,18 @@ Read current over its row
    long-stop common mode of 93.2% at ss_cold, but it was not taken into this change because
    the pattern bench had been run at every corner on the 1.0 um gates. The row stays open
    until the phase logic and the line drivers are trimmed.
+
+Split lowered against the kickback
+   A trial cell with access devices 0.15 um wide and 0.65 um long and pull-ups 0.3 um long
+   read 26.6 uA at tt against 64.7 uA (DC runs of the cell). With a full-height WLE and a
+   replica row of a quarter of a row's gates, it brought the latch split at code 01 to
+   145 mV at tt (trim bench) and a read to 1573 fJ (energy bench), and kept read_snm,
+   write_margin, taps_rising and detector_margin. The kickback rose to 15.3 mV at tt and
+   21.7 mV at ff_hot, against 11.2 and 12.5 mV with the 255 mV split. At the smaller split the
+   latch stays longer near its common mode, and the drawn coupling of each bitline to its
+   latch node carries more of both nodes' swing onto the bitlines. The longer devices also
+   widened the slice from 2.80 to 4.18 um. The trial was not taken, and the split stays at
+   code 01 of the present cell until that coupling is removed from the drawing.
 
 Cases shown by simulation
 -------------------------

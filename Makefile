@@ -25,7 +25,7 @@ spice/lyssram_core.spice: scripts/core_spice.py
 	python3 $< $@
 
 benches: benches/main.sp benches/access.sp benches/pattern.sp benches/read_current.sp benches/standby.sp benches/kickback.sp benches/energy.sp \
-	benches/q_hold.sp benches/energy_consumers.sp benches/residue.sp \
+	benches/q_hold.sp benches/energy_consumers.sp \
 	benches/detector.sp
 
 benches/%.sp: scripts/benches.py

@@ -37,7 +37,7 @@ xpchcomp spare_comp blb pchi_n low lyssram_precharge
 
 * sense amplifier, output latch and the flop that takes q
 xsense bl blb equalize smp_n pwr pwr_n out outb vdd 0 lyssram_sense_amp
-xlatch out outb pwr_n q vdd 0 lyssram_output_latch
+xlatch out outb ole q vdd 0 lyssram_output_latch
 xflop flop_q flop_qn 0 q vdd vdd 0 sg13g2_dfrbp_1
 cq q 0 5f
 
@@ -48,16 +48,19 @@ vsmp smp_in 0 pwl(0 {vdd} 1.1n {vdd} 1.15n 0 1.5n 0 1.55n {vdd})
 vpch pch_in 0 pwl(0 0 1.32n 0 1.37n {vdd})
 vpwr pwr_in 0 pwl(0 0 1.65n 0 1.7n {vdd})
 vpwrn pwrn_in 0 pwl(0 {vdd} 1.65n {vdd} 1.7n 0)
+vole ole_in 0 pwl(0 0 1.85n 0 1.9n {vdd})
 xbeq equalize eq_in vdd 0 sg13g2_buf_1
 xbsmp smp_n smp_in vdd 0 sg13g2_buf_2
 xbpch pchi_n pch_in vdd 0 sg13g2_buf_2
 xbpwr pwr pwr_in vdd 0 sg13g2_buf_1
 xbpwrn pwr_n pwrn_in vdd 0 sg13g2_buf_1
+xbole ole ole_in vdd 0 sg13g2_buf_1
 ceq equalize 0 28f
 csmp smp_n 0 58f
 cpch pchi_n 0 48f
 cpwr pwr 0 38f
 cpwrn pwr_n 0 38f
+cole ole 0 28f
 
 .control
 set num_threads=1

@@ -74,10 +74,9 @@ precharge and Q unchanged.
 On a read, the word line opens once precharge is off and the registered address has passed
 the core's matched delay. The delay line, set by TRIM, closes the word line after the chosen
 window, the pass gates close when the replica word line falls, and the latch is then powered
-and resolves. The output latch opens once one latch node has fallen below the trip point of
-its detector, takes the result and drives Q, which holds through writes and deselected cycles
-until the next read. On the falling edge the sense amplifier is unpowered, which closes the
-output latch, and is equalized, and the bitlines are precharged.
+and resolves. The output latch takes the result and drives Q, which holds through writes and
+deselected cycles until the next read. On the falling edge the output latch closes, the sense
+amplifier is unpowered and equalized, and the bitlines are precharged.
 
 On a write, the write driver pulls BL or BLB low before the word line opens and keeps it low
 until the replica word line confirms that the word line has closed after the falling edge.

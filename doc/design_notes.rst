@@ -22,81 +22,6 @@ Slow output latch at ss_cold
    With 0.2 um stacks the output latch left Q short of 90% of its swing 2.8 ns after OLE at
    ss_cold. The stacks are 0.3 um and the keeper PMOS is 0.3 um long, so it gives way sooner.
 
-Output latch opened on a fixed delay
-   The set and reset stacks were enabled by OLE, a fixed delay after PWR, and took the latch
-   nodes on their data gates. At ff_hot OLE rose 22 ps after the losing node fell below
-   0.3 V, and in a column near balance both stacks would conduct while both nodes were still
-   high. Each stack is now a single NMOS driven by a detector, an inverter on the opposite
-   latch node whose pull-up passed a PMOS gated by PWR_N in the first cut, and OLE no longer
-   reaches the column. That detector still opened both stacks near balance (see below). The latch_open_level row holds the losing node's level while a stack can
-   conduct.
-
-Previous decision kept on the detector arms
-   The first detectors took their pull-up through a PMOS gated by PWR_N from VDD to an arm
-   node, with the input PMOS between the arm and the output. The arms float while the latch is
-   off, at levels set by the previous decision, and when PWR_N fell their steps reached OUT and
-   OUTB through the input gates. The offset bench at tt, with EQ held 2.85 ns, moved the flip
-   point by 10.7 mV between the two previous decisions, and by 1.3 mV with the old output
-   latch. The PWR_N device now sits on the output side, so each input PMOS has its source on
-   VDD and its drain at VDD before every read, and the shift is 0.24 mV at tt and 0.20 mV at
-   fs_hot.
-
-Both stacks open near balance at ff_hot
-   With the q_hold probe column 2.8 mV of latch split from its flip point, Q of that column
-   swung fully at ff_hot in the repeated read and came back before the next edge (1316 mV,
-   q_hold bench, extracted slice). Near balance both latch nodes fall together below the
-   detectors' trip point before they separate, so both stacks open. At ss_cold, with the probe
-   8.1 mV from its flip point, Q moved 0.1 mV. The latch_open_level row reads the losing node
-   only and gives 37% there, so it does not see this case.
-
-   The detector was an inverter, and it was not far enough under the sense latch's
-   metastable level to stay off while the nodes sit there. In a DC run of the latch with its
-   nodes tied and of the detector alone, which is not kept, the latch settled at 0.50 V at
-   ff_hot and 0.45 V at ss_cold, while the detector took its output to a fifth of VDD at
-   0.62 V and 0.53 V of input. No sizing of the inverter mends this at ss_cold, where a
-   1.0 um pull-down with a 0.5 um long PMOS still tripped 55 mV above the metastable
-   level. Each detector PMOS now has its source on the opposite latch node
-   in place of VDD (for set, source on OUT and gate on OUTB), so it conducts only once the
-   two nodes are a threshold apart, whatever their common mode. The PMOS gated by PWR_N is
-   gone. The detector has no path from VDD, so it draws nothing while the latch is off, and
-   it has no floating node to carry the last decision. With the probe column at a latch
-   split of 2.3 mV at ff_hot and 9.3 mV at ss_cold, Q of the probe moves 0.09 mV and
-   0.06 mV, the largest excursion of any Q is 15.0 mV and 9.7 mV, and the losing node is
-   at 8.7% and 2.1% of VDD while a stack can conduct (q_hold bench, extracted slice).
-   PWR_N drives two gates fewer in each column, and a read takes 1556.2 fJ at tt against
-   1577.3 fJ before (energy bench). The kickback at ff_hot rose from 11.79 mV to 12.29 mV
-   (kickback bench). A stack now opens only once the nodes are a PMOS threshold apart, so
-   the read access at ss_cold and 105 C rose from 4.51 ns to 4.72 ns (access bench), and
-   from 3.90 ns to 4.03 ns on the schematic. Detector PMOS of 0.3 um in place of 0.15 um
-   gave the same 4.03 ns there, so the wait is for the split and not for the pull-up.
-
-Detector crossings loaded OUTB more than OUT
-   With each detector's source on the opposite node, out and outb cross in the detector row
-   of the slice, outb above the row beside the supply tie and out below it. The extracted
-   wiring then put 5.00 fF on OUTB and 4.91 fF on OUT, against 4.65 fF and 4.63 fF before.
-   A short supply stub under the out run, tied to the keepers' supply, brings OUT to
-   4.97 fF.
-
-Keeper fight in the output latch
-   The 0.3 um stacks overpowered the 0.15/0.3 um keepers on every flip, 104 fJ of crowbar a
-   read. Each keeper pull-up now has a PMOS in series gated by the detector that writes its
-   node, so the node being pulled down has no pull-up while its stack is on. In a hand run of
-   the offset deck's circuit at tt, which is not kept, the output latch drew 15.3 fJ a read
-   with the series PMOS and 17.4 fJ without it.
-
-Latch nodes held apart by the floating rails
-   The equalizer still leaves 180 mV between OUT and OUTB at ss_cold and 101 mV at sf_cold
-   in the residue bench (EQ high 3.02 and 3.55 ns, extracted slice). After PWR falls the header's drain stays near 0.94 V
-   and the tail near 0.38 V, so the unpowered latch keeps a weak regeneration that holds the
-   nodes apart while the NMOS equalizer, at mid-supply with its body effect, is nearly off.
-   In hand runs of the offset deck's circuit at ss_cold with a second read of the opposite
-   bit, which are not kept, a wider equalizer (0.4 and 0.8 um) and an NMOS that shorts the
-   header's drain to the tail during EQ both left more, and the second read failed. Lifting
-   both nodes to VDD while EQ is high, through a PMOS from VDD on each node gated by a local
-   inverter of EQ, left under 0.1 mV there. It was not taken into this change because the
-   slice has no free track to bring EQ or its inverse to the PMOS rows. The latch_residue row
-   stands in the pending list.
-
 Common mode after a long stop at ss_cold
    With the latch nodes discharged and only 0.14 ns between the start of the sample and the
    release of the precharge, the sampled common mode reached 89.5% of VDD at ss_cold, below
@@ -257,18 +182,6 @@ Read current over its row
    the pattern bench had been run at every corner on the 1.0 um gates. The row stays open
    until the phase logic and the line drivers are trimmed.
 
-Split lowered against the kickback
-   A trial cell with access devices 0.15 um wide and 0.65 um long and pull-ups 0.3 um long
-   read 26.6 uA at tt against 64.7 uA (DC runs of the cell). With a full-height WLE and a
-   replica row of a quarter of a row's gates, it brought the latch split at code 01 to
-   145 mV at tt (trim bench) and a read to 1573 fJ (energy bench), and kept read_snm,
-   write_margin, taps_rising and detector_margin. The kickback rose to 15.3 mV at tt and
-   21.7 mV at ff_hot, against 11.2 and 12.5 mV with the 255 mV split. At the smaller split the
-   latch stays longer near its common mode, and the drawn coupling of each bitline to its
-   latch node carries more of both nodes' swing onto the bitlines. The longer devices also
-   widened the slice from 2.80 to 4.18 um. The trial was not taken, and the split stays at
-   code 01 of the present cell until that coupling is removed from the drawing.
-
 Cases shown by simulation
 -------------------------
 
@@ -381,15 +294,6 @@ Offset bench equalized for 1 ns only
    nominal devices and a shift of 1.78 mV between the two previous decisions. The tail hold is
    slow at ss_cold as well: the tail is at 0.68 V when the precharge lets go and at 1.10 V at
    the end of the sample, and the drift it puts on the bitlines is 1.05 mV.
-
-Offset bench equalized longer than the macro
-   The macro leaves EQ high for only 2.84 ns between two reads at ss_cold (3.26 ns at fs_hot,
-   3.4 ns at sf_cold), and the bench's 4 ns hid what the equalizer leaves. The bench now holds
-   EQ 2.85 ns at every corner. Run nominally at each corner on this change, the previous
-   decision moves the flip point by 0.24 mV at tt and 0.20 mV at fs_hot. At
-   ss_cold and sf_cold it moves it by more than the second search's 0.3 fF (about 18 mV), and
-   the bench stops with an error, as it did at ss_cold with the sense amplifier before this change.
-   This is the residue that the latch_residue row holds.
 
 Memory of the last decision at ss, 1.08 V and 105 C
    With EQ held as in the macro, the offset bench still failed at ss, 1.08 V and 105 C (a

@@ -15,13 +15,13 @@ set wd_hold_w 0.6
 set wd_cross_w 0.3
 set wd_l 0.13
 
-set sa_head_w 0.3
+set sa_head_w 0.4
 set sa_head_l 0.13
 set sa_p_w 0.4
 set sa_p_l 0.13
-set sa_n_w 0.8
-set sa_n_l 0.35
-set sa_foot_w 0.5
+set sa_n_w 1.4
+set sa_n_l 0.3
+set sa_foot_w 0.8
 set sa_foot_l 0.13
 set sa_eq_w 0.2
 set sa_eq_l 0.13
@@ -30,13 +30,11 @@ set sa_sample_l 0.13
 set sa_tail_w 0.15
 set sa_tail_l 0.13
 
-set ol_detect_p_w 0.15
-set ol_detect_n_w 0.15
-set ol_set_w 0.2
+set ol_enable_w 0.3
+set ol_data_w 0.3
 set ol_l 0.13
 set ol_keep_p_w 0.15
 set ol_keep_p_l 0.3
-set ol_cut_w 0.15
 set ol_keep_n_w 0.15
 set ol_keep_n_l 0.13
 set ol_out_p_w 0.4
@@ -637,7 +635,6 @@ lassign $n pair_out pair_gl pair_tail pair_gr pair_outb
 set s3_bottom [expr {$s3_y + max($sa_n_w, $tap_h)}]
 # the out track passes closer to the pair than the outb track, so the tail contact stops short of it
 trim_contact n $pair_tail [expr {$s3_bottom - 0.57}] [expr {$s3_bottom - 0.07}]
-m1_patch $pair_tail [expr {$s3_y + 0.15}]
 set s2_mid [expr {$s2_y + 0.15}]
 hwire m1 $pair_out $eq_out $s2_mid 0.16
 hwire m1 $eq_outb $pair_outb $s2_mid 0.16
@@ -736,117 +733,52 @@ set spine_right [expr {$cell_w - 0.40}]
 rail_via $spine_left $vdd_rail_2
 rail_via $spine_right $vdd_rail_2
 
-# output latch, detector pull-ups, each with its source on the opposite latch node
-set detect_items [list c [list g $ol_detect_p_w $ol_l] c]
-set da_y [expr {$vdd_rail_2 + $tap_h / 2.0 + 0.47}]
-set p [strip p 0.30 $da_y $detect_items]
-lassign $p da_reset da_gout da_outb
-set p [strip p [expr {$cell_w - 0.30 - [strip_length $detect_items]}] $da_y $detect_items]
-lassign $p da_out da_goutb da_set
-
-# outb comes to its gate and source from above
-set da_pad_y [expr {$da_y - 0.22}]
-set da_outb_pc [expr {$da_goutb - 0.015}]
-poly_line $da_goutb $da_pad_y $da_y
-polycont $da_outb_pc $da_pad_y h
-hwire m1 $da_outb $da_outb_pc $da_pad_y 0.16
-vwire m1 $da_outb $da_pad_y [expr {$da_y + 0.15}] 0.16
-via1 $outb_m2 $da_pad_y h
-m1_patch [expr {$outb_m2 + 0.1}] $da_pad_y h
-
-# out comes to its gate and source from below
-set da_low_y [expr {$da_y + 0.60}]
-set da_out_pc [expr {$da_outb + 0.13}]
-poly_line $da_gout [expr {$da_y + $tap_h}] $da_low_y
-hwire poly $da_gout $da_out_pc $da_low_y 0.13
-polycont $da_out_pc $da_low_y h
-# the via sits a little inside the track, clear of the reset tap
-set da_out_via [expr {$out_m2 + 0.01}]
-hwire m1 $da_out_via $da_out $da_low_y 0.16
-vwire m1 $da_out [expr {$da_y + 0.15}] $da_low_y 0.16
-via1 $da_out_via $da_low_y v
-
-# a supply stub under the out run, to match the rail beside the outb run above the row
-set da_stub_y [expr {$da_low_y + 0.395}]
-hwire m1 [expr {$centre - 0.25}] [expr {$centre + 0.25}] $da_stub_y 0.16
-
-# set and reset run down to the stacks on metal 3, over the state spines
-set da_tap_y [expr {$da_y + 0.45}]
-proc m2_tap {x y} {
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.24}] [expr {$x + 0.15}] [expr {$y + 0.24}]
-    via1 $x $y v
-    via2 $x $y v
-}
-foreach {x contact} [list $spine_left $da_reset $spine_right $da_set] {
-    rect m1 [expr {min($x, $contact) - 0.13}] [expr {$da_y + 0.07}] [expr {max($x, $contact) + 0.13}] [expr {$da_tap_y + 0.15}]
-    m2_tap $x $da_tap_y
-}
-
-# output latch, keeper pull-ups, each cut by the stack that writes its node
-set keep_p_items [list c [list g $ol_cut_w $ol_l] d [list g $ol_keep_p_w $ol_keep_p_l] c \
-    [list g $ol_keep_p_w $ol_keep_p_l] d [list g $ol_cut_w $ol_l] c]
-set cut_pad_y [expr {$da_low_y + 0.42}]
-set lp1_y [expr {$cut_pad_y + 0.22}]
-set p [strip p [centred $keep_p_items] $lp1_y $keep_p_items]
-lassign $p lp1_state lp1_gcut_l - lp1_gl lp1_vdd lp1_gr - lp1_gcut_r lp1_state_n
-set lp1_bottom [expr {$lp1_y + max($ol_keep_p_w, $tap_h)}]
-# the supply comes down on metal 2, over the out and outb crossings of the detector row
-via1 $lp1_vdd [expr {$lp1_y + 0.15}] h
-via1 $lp1_vdd $vdd_rail_2 h
-vwire m2 $lp1_vdd $vdd_rail_2 [expr {$lp1_y + 0.15}] $m2_w
-vwire m1 $lp1_vdd [expr {$lp1_y + 0.15}] $da_stub_y 0.16
-
-set cut_l_pc [expr {$lp1_gcut_l - 0.05}]
-set cut_r_pc [expr {$lp1_gcut_r + 0.05}]
-poly_line $lp1_gcut_l $cut_pad_y $lp1_y
-poly_line $lp1_gcut_r $cut_pad_y $lp1_y
-polycont $cut_l_pc $cut_pad_y h
-polycont $cut_r_pc $cut_pad_y h
-vwire m1 $da_reset $da_tap_y $cut_pad_y 0.16
-vwire m1 $da_set $da_tap_y $cut_pad_y 0.16
-hwire m1 $da_reset $cut_l_pc $cut_pad_y 0.16
-hwire m1 $cut_r_pc $da_set $cut_pad_y 0.16
-
-# output latch, output pull-up under the keepers, on the state_n gate line
+# output latch, output pull-up and keeper pull-ups
+set keep_p_items [list c [list g $ol_keep_p_w $ol_keep_p_l] c [list g $ol_keep_p_w $ol_keep_p_l] c]
+set keep_start [centred $keep_p_items]
+set lp2_y [expr {$vdd_rail_2 + $tap_h / 2.0 + 0.33}]
 set lp2_h [expr {max($ol_out_p_w, $tap_h)}]
 set lp2_items [list c [list g $ol_out_p_w $ol_l] c]
-set lp2_y [expr {$lp1_y + 0.55}]
+set lp1_y [expr {$lp2_y + $lp2_h + 0.38}]
+set p [strip p $keep_start $lp1_y $keep_p_items]
+lassign $p lp1_state lp1_gl lp1_vdd lp1_gr lp1_state_n
+set lp1_bottom [expr {$lp1_y + max($ol_keep_p_w, $tap_h)}]
 set p [strip p [expr {$lp1_gl - $ol_l / 2.0 - $cont_gate - $cont - $cont_diff}] $lp2_y $lp2_items]
 lassign $p lp2_vdd lp2_g lp2_q
-set lp2_bottom [expr {$lp2_y + $lp2_h}]
-hwire m1 $lp2_vdd $lp1_vdd [expr {$lp1_y + 0.15}] 0.16
-vwire m1 $lp2_vdd [expr {$lp1_y + 0.15}] [expr {$lp2_y + 0.15}] 0.16
+vwire m1 $lp2_vdd [expr {$lp2_y + 0.15}] $vdd_rail_2 0.16
+set lp_jumper [expr {$lp2_y + $lp2_h + 0.19}]
+vwire m1 $lp2_vdd [expr {$lp2_y + 0.15}] $lp_jumper 0.16
+vwire m1 $lp1_vdd [expr {$lp1_y + 0.15}] $lp_jumper 0.16
+hwire m1 $lp2_vdd $lp1_vdd $lp_jumper 0.16
 
 set nwell_2_top [expr {$sp_y - 0.31}]
-set nwell_2_bottom [expr {$lp2_bottom + 0.31}]
+set nwell_2_bottom [expr {$lp1_bottom + 0.31}]
 rect nwell -$well_overhang $nwell_2_top [expr {$cell_w + $well_overhang}] $nwell_2_bottom
 
-# output latch, keeper pull-downs and cross coupling
-set keep_pad [expr {($ol_keep_p_l - $ol_keep_n_l) / 2.0}]
-set keep_n_items [list c [list g $ol_keep_n_w $ol_keep_n_l $keep_pad] c [list g $ol_keep_n_w $ol_keep_n_l $keep_pad] c]
-set state_y [expr {$lp2_bottom + 0.22}]
+# output latch, keeper cross coupling
+set state_y [expr {$lp1_bottom + 0.22}]
 set state_n_y [expr {$state_y + 0.40}]
 set ln1_y [expr {$state_n_y + 0.22}]
-set n [strip n [centred $keep_n_items] $ln1_y $keep_n_items]
+set keep_pad [expr {($ol_keep_p_l - $ol_keep_n_l) / 2.0}]
+set keep_n_items [list c [list g $ol_keep_n_w $ol_keep_n_l $keep_pad] c [list g $ol_keep_n_w $ol_keep_n_l $keep_pad] c]
+set n [strip n $keep_start $ln1_y $keep_n_items]
 lassign $n ln1_state ln1_gl ln1_vss ln1_gr ln1_state_n
 if {abs($ln1_gl - $lp1_gl) > 0.001 || abs($ln1_gr - $lp1_gr) > 0.001} {
     error "keeper gates do not line up"
 }
 set ln1_bottom [expr {$ln1_y + max($ol_keep_n_w, $tap_h)}]
-poly_line $lp1_gl $lp1_y $ln1_y $ol_l
+poly_line $lp1_gl $lp2_y $ln1_y $ol_l
 poly_line $lp1_gr $lp1_y $ln1_y $ol_keep_n_l
-vwire m1 $lp1_state [expr {$lp1_y + 0.15}] $state_y 0.16
-vwire m1 $lp1_state_n [expr {$lp1_y + 0.15}] $state_n_y 0.16
-vwire m1 $ln1_state $state_y [expr {$ln1_y + 0.15}] 0.16
-vwire m1 $ln1_state_n $state_n_y [expr {$ln1_y + 0.15}] 0.16
-set state_pc [expr {$ln1_state_n - 0.08 - 0.31}]
-set state_n_pc [expr {$ln1_state + 0.08 + 0.31}]
+vwire m1 $lp1_state [expr {$lp1_y + 0.15}] [expr {$ln1_y + 0.15}] 0.16
+vwire m1 $lp1_state_n [expr {$lp1_y + 0.15}] [expr {$ln1_y + 0.15}] 0.16
+set state_pc [expr {$lp1_state_n - 0.08 - 0.31}]
+set state_n_pc [expr {$lp1_state + 0.08 + 0.31}]
 polycont $state_pc $state_y h
 polycont $state_n_pc $state_n_y h
 hwire m1 $spine_left $state_pc $state_y 0.16
 hwire m1 $state_n_pc $spine_right $state_n_y 0.16
-rect m1 [expr {$spine_left - 0.15}] [expr {$state_y - 0.105}] [expr {$ln1_state + 0.08}] [expr {$state_y + 0.105}]
-rect m1 [expr {$ln1_state_n - 0.08}] [expr {$state_n_y - 0.105}] [expr {$spine_right + 0.15}] [expr {$state_n_y + 0.105}]
+rect m1 [expr {$spine_left - 0.15}] [expr {$state_y - 0.105}] [expr {$lp1_state + 0.08}] [expr {$state_y + 0.105}]
+rect m1 [expr {$lp1_state_n - 0.08}] [expr {$state_n_y - 0.105}] [expr {$spine_right + 0.15}] [expr {$state_n_y + 0.105}]
 rect poly [expr {$lp1_gr - $ol_keep_p_l / 2.0}] [expr {$lp1_y + $ol_keep_p_w}] [expr {$lp1_gr + $ol_keep_p_l / 2.0}] [expr {$state_y + 0.15}]
 via1 $spine_left $state_y h
 via1 $spine_right $state_n_y h
@@ -878,12 +810,13 @@ tie p 0.15 [expr {$cell_w - 0.15}] $vss_rail_2
 vwire m1 $ln1b_vss [expr {$ln1b_y + 0.15}] $vss_rail_2 0.16
 rail_via $vss_x $vss_rail_2 square
 
-# output latch, set and reset stacks, fed from the state spines
+# output latch, set and reset stacks
 set ln2_y [expr {$vss_rail_2 + $tap_h / 2.0 + 0.33}]
-set ln2_items [list c [list g $ol_set_w $ol_l] c [list g $ol_set_w $ol_l] c]
+set ln2_items [list c [list g $ol_enable_w $ol_l] d [list g $ol_data_w $ol_l] c \
+    [list g $ol_data_w $ol_l] d [list g $ol_enable_w $ol_l] c]
 set n [strip n [centred $ln2_items] $ln2_y $ln2_items]
-lassign $n ln2_state ln2_greset ln2_vss ln2_gset ln2_state_n
-set ln2_bottom [expr {$ln2_y + max($ol_set_w, $tap_h)}]
+lassign $n ln2_state ln2_gel - ln2_goutb ln2_vss ln2_gout - ln2_ger ln2_state_n
+set ln2_bottom [expr {$ln2_y + max($ol_enable_w, $ol_data_w, $tap_h)}]
 vwire m1 $ln2_vss [expr {$ln2_y + 0.15}] $vss_rail_2 0.16
 set ln2_via [expr {$ln2_y + 0.15}]
 hwire m1 $spine_left $ln2_state $ln2_via 0.16
@@ -895,40 +828,14 @@ via1 $spine_right $ln2_via h
 vwire m2 $spine_left $state_y $ln2_via $m2_w
 vwire m2 $spine_right $state_n_y $ln2_via $m2_w
 
-# output latch, detector pull-downs, which also take set and reset to the stacks
-set stack_pad_y [expr {$ln2_y + 0.8}]
-set reset_pc [expr {$ln2_greset - 0.08}]
-set set_pc [expr {$ln2_gset + 0.08}]
-poly_line $ln2_greset $ln2_y $stack_pad_y
-poly_line $ln2_gset $ln2_y $stack_pad_y
-polycont $reset_pc $stack_pad_y v
-polycont $set_pc $stack_pad_y v
-set ln3_y [expr {$stack_pad_y + 0.51}]
-set ln3_items [list c [list g $ol_detect_n_w $ol_l] c [list g $ol_detect_n_w $ol_l] c]
-set n [strip n [centred $ln3_items] $ln3_y $ln3_items]
-lassign $n ln3_reset ln3_gout ln3_vss ln3_goutb ln3_set
-set ln3_bottom [expr {$ln3_y + max($ol_detect_n_w, $tap_h)}]
-vwire m1 $ln3_vss [expr {$ln3_y + 0.15}] [expr {$ln2_y + 0.15}] 0.16
-vwire m1 $ln3_reset [expr {$ln3_y + 0.15}] $stack_pad_y 0.16
-vwire m1 $ln3_set [expr {$ln3_y + 0.15}] $stack_pad_y 0.16
-hwire m1 $spine_left $reset_pc $stack_pad_y 0.16
-hwire m1 $set_pc $spine_right $stack_pad_y 0.16
-rect m1 [expr {$ln3_reset - 0.08}] [expr {$stack_pad_y - 0.13}] [expr {$reset_pc + 0.08}] [expr {$stack_pad_y + 0.13}]
-rect m1 [expr {$set_pc - 0.08}] [expr {$stack_pad_y - 0.13}] [expr {$ln3_set + 0.08}] [expr {$stack_pad_y + 0.13}]
-foreach x [list $spine_left $spine_right] {
-    m2_tap $x $stack_pad_y
-    vwire m3 $x $da_tap_y $stack_pad_y $m2_w
-}
-
-set ol_out_y [expr {$ln3_bottom + 0.30}]
-# the enable track runs between the two data tracks, to couple to both alike; it has no
-# devices in the column since the detectors open the output latch
+set ol_out_y [expr {$ln2_bottom + 0.30}]
+# the enable track runs between the two data tracks, to couple to both alike
 set ole_y [expr {$ol_out_y + 0.40}]
 set ol_outb_y [expr {$ole_y + 0.40}]
-set ol_out_pc [expr {$ln3_gout - 0.02}]
-set ol_outb_pc [expr {$ln3_goutb + 0.02}]
-poly_line $ln3_gout $ln3_y $ol_out_y
-poly_line $ln3_goutb $ln3_y $ol_outb_y
+set ol_out_pc [expr {$ln2_gout - 0.02}]
+set ol_outb_pc [expr {$ln2_goutb + 0.02}]
+poly_line $ln2_gout $ln2_y $ol_out_y
+poly_line $ln2_goutb $ln2_y $ol_outb_y
 polycont $ol_out_pc $ol_out_y h
 polycont $ol_outb_pc $ol_outb_y h
 hwire m1 $out_m2 $ol_out_pc $ol_out_y 0.16
@@ -939,7 +846,13 @@ via1 $outb_m2 $ol_outb_y h
 vwire m2 $out_m2 $out_y $ol_outb_y $m2_w
 vwire m2 $outb_m2 $out_y $ol_outb_y $m2_w
 
-hwire m1 [expr {$bl_x + 0.04}] [expr {$blb_x - 0.04}] $ole_y 0.16
+set ole_l_pc [expr {$ln2_gel - 0.1}]
+set ole_r_pc [expr {$ln2_ger + 0.1}]
+poly_line $ln2_gel $ln2_y $ole_y
+poly_line $ln2_ger $ln2_y $ole_y
+polycont $ole_l_pc $ole_y h
+polycont $ole_r_pc $ole_y h
+hwire m1 $ole_l_pc $ole_r_pc $ole_y 0.16
 port_label OLE m1 $centre $ole_y
 
 set periphery_bottom [expr {$ol_outb_y + 0.3}]

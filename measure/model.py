@@ -266,7 +266,7 @@ class Block:
     """The sense amplifier and output latch as probe copies, on the column's bitlines and wire."""
 
     SENSE_PORTS = "bl blb eq smp_n pwr pwr_n out outb vdd 0"
-    LATCH_PORTS = "out outb pwr_n q vdd 0"
+    LATCH_PORTS = "out outb ole q vdd 0"
 
     def __init__(self, netlist_text):
         self.sense, self.params, self.sense_nets = probe_subckt(netlist_text)

@@ -697,15 +697,10 @@ def energy_consumers_deck():
     return "\n".join(lines) + "\n"
 
 
-def probe_column():
-    """The column slice with a falling step onto BLB at each precharge release, from a port of its own.
-
-    A rising step onto BL would lift it over VDD before the cell pulls, where the junctions
-    clamp it.
-    """
+def probe_column(imbalance):
+    """The column slice with a charge step onto BL at each precharge release, against a read of 0."""
     text = (ROOT / "spice" / "lyssram_column.spice").read_text()
     text = text.replace("lyssram_column", "lyssram_column_probe")
-    text = text.replace("Q VDD VSS\n", "Q VDD VSS STEP\n", 1)
     # the copy is the schematic, so it takes back the wire estimates that the drawn slice replaced
     step = [
         "* wire estimates: 16 cell pitches of bitline on metal 2, about 40 um",
@@ -713,77 +708,34 @@ def probe_column():
         "cblb BLB VSS 8f",
         "cout OUT VSS 0.5f",
         "coutb OUTB VSS 0.5f",
-        "* bench imbalance: a step coupled onto BLB, and the same load on BL",
-        f"cprobe STEP BLB {PROBE_COUPLING}",
-        f"cbalance BL VSS {PROBE_COUPLING}",
+        "* bench imbalance: the precharge release couples a rising edge onto BL",
+        "xprobe_buffer PROBE_STEP PCHI_N VDD VSS sg13g2_buf_1",
+        f"cprobe PROBE_STEP BL {imbalance}",
     ]
     return text.replace(".ends lyssram_column_probe", "\n".join(step) + "\n.ends lyssram_column_probe").splitlines()
 
 
-PROBE_COUPLING = "8f"
-# the near column is aimed this far from its flip point, in latch split at the end of the
-# sample; the linear calibration overshoots toward the flip point by 4 to 9 mV
-PROBE_MARGIN = 12e-3
-# column 1 is imbalanced against its read by six offset sigmas of bitline split
-PROBE_SIGMAS_V = SIGMAS * OFFSET_SIGMA_MV * 1e-3
-# a stack can conduct once its gate is a fifth of the supply high
-STACK_ON = 0.2
-
-
-def probe_steps(timeline):
-    """Steps that put column 0 near its flip point and column 1 six sigmas off, in the third read.
-
-    The second read calibrates them, after a read of the same word as the third. Column 0 reads with no step and column 1 with a reference
-    step, and the latch and bitline splits of both are held where the sample ends (the word
-    line is closed by then, so the bitline split is the one at PWR). The second read scales
-    both steps from those holds, each clamped to three times the supply.
-    """
-    first, second, stop = timeline.edges[3], timeline.edges[4], timeline.edges[5]
-    lines = ["* calibration of the probe steps, held from the first read",
-             f"vfirst FIRST 0 pwl(0 0 {(first - 1e-9) * 1e9:.4f}n 0 {(first - 0.99e-9) * 1e9:.4f}n 1 "
-             f"{(second - 1e-9) * 1e9:.4f}n 1 {(second - 0.99e-9) * 1e9:.4f}n 0)",
-             f"vsecond SECOND 0 pwl(0 0 {(second - 1e-9) * 1e9:.4f}n 0 {(second - 0.99e-9) * 1e9:.4f}n 1 "
-             f"{(stop - 1e-9) * 1e9:.4f}n 1 {(stop - 0.99e-9) * 1e9:.4f}n 0)"]
-    for column in (0, 1):
-        inner = f"xcore.xcolumn{column}"
-        splits = {"LATCH": f"v({inner}.OUT) - v({inner}.OUTB)", "LINE": f"v({inner}.BL) - v({inner}.BLB)"}
-        for kind, split in splits.items():
-            node = f"HELD_{kind}{column}"
-            # tracks with a 5 ps constant while the first read samples, then holds
-            lines.append(f"b{node.lower()} 0 {node} i=(v(FIRST) > 0.5 && v(xcore.SMP_N) < v(VDD)/2) ? "
-                         f"0.2 * ({split} - v({node})) : 0")
-            lines.append(f"c{node.lower()} {node} 0 1p")
-    reference = "0.5 * v(VDD)"
-    near = f"{reference} * (-{PROBE_MARGIN} - v(HELD_LATCH0)) / max(v(HELD_LATCH1) - v(HELD_LATCH0), 1e-3)"
-    six = f"{reference} * {PROBE_SIGMAS_V:g} / max(v(HELD_LINE1) - v(HELD_LINE0), 1e-3)"
-    lines += [
-        f"bstep0 PROBE_STEP0 0 v=-v(SECOND) * v(xcore.PCHI_N) / v(VDD) * min(max({near}, 0), 3 * v(VDD))",
-        f"bstep1 PROBE_STEP1 0 v=-v(xcore.PCHI_N) / v(VDD) * "
-        f"(v(FIRST) * {reference} + v(SECOND) * min(max({six}, 0), 3 * v(VDD)))",
-        ".global PROBE_STEP0 PROBE_STEP1",
-    ]
-    return lines
-
-
 def q_hold_deck():
     address = 5
-    # bits 0 and 1 read 0 against their steps; the other bits hold 0s and 1s
-    word = 0x6C90
-    cycles = [cycle(), cycle("write", address, word)] + [cycle("read", address) for _ in range(3)] + [cycle()]
+    # bit 0 reads 0 against the imbalance; the other bits hold 0s and 1s
+    word = 0x6C92
+    # the step splits the bitlines by about 55 mV/fF at 1.2 V, so 0.66 fF V / vdd holds
+    # 30 mV at every supply, beyond the largest offset of the 40 samples at typical
+    imbalance = "{0.66e-15 / vdd}"
+    cycles = [cycle(), cycle("write", address, word), cycle("read", address), cycle("read", address), cycle()]
     timeline = Timeline(cycles)
     timeline.levels = enable_waves(timeline)
     core = core_spice.core("lyssram_core_probe", dict.fromkeys(("buffers", "rows", "timing", "columns"), "VDD"))
-    core = [line.replace(" VSS lyssram_column", f" VSS PROBE_STEP{line[7]} lyssram_column_probe")
-            if line.startswith(("xcolumn0 ", "xcolumn1 ")) else line for line in core]
+    core = [line.replace(" lyssram_column", " lyssram_column_probe") if line.startswith("xcolumn0 ") else line
+            for line in core]
     lines = header("lyssram output hold while the same value is read twice", [".include $ROOT/spice/lyssram_buffer.spice"])
-    lines += probe_column() + [""] + core
+    lines += probe_column(imbalance) + [""] + core
     lines += sources(timeline, CORE_PINS, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core_probe", ""]
-    lines += probe_steps(timeline) + [""]
 
-    # the third read, from its edge to the next
-    start = timeline.edges[4]
-    stop = timeline.edges[5]
+    # the second read, from its edge to the next
+    start = timeline.edges[3]
+    stop = timeline.edges[4]
     window = f"from={start * 1e9:.4f}n to={stop * 1e9:.4f}n"
     excursions = []
     for bit in range(BITS):
@@ -796,66 +748,19 @@ def q_hold_deck():
         excursions.append(f"q{bit}_move")
     lines.append(f".meas tran q_glitch_mv param='1000 * {nested('max', excursions)}'")
     lines.append(".meas tran q_probe_mv param='1000 * q0_move'")
-    # the node that holds Q low in the column near its flip point
+    # the node that holds Q low in the imbalanced column, pulled by the set stack
     lines.append(f".meas tran state_low min v(xcore.xcolumn0.xlatch.state_n) {window}")
     lines.append(".meas tran state_dip_mv param='1000 * (vdd - state_low)'")
 
-    # what is left of the split at each probe column's latch when the sample ends, and the
-    # bitline split of the column six sigmas off where PWR rises
+    # what is left of the split at the imbalanced column's latch when the sample ends
     at_sample_end = f"v(xcore.SMP_N)='vdd/2' rise=1 td={start * 1e9:.4f}n"
-    at_power = f"v(xcore.PWR)='vdd/2' rise=1 td={start * 1e9:.4f}n"
     lines.append(f".meas tran latch0 find par('v(xcore.xcolumn0.OUT)-v(xcore.xcolumn0.OUTB)') when {at_sample_end}")
     lines.append(".meas tran latch_split_mv param='-1000 * latch0'")
-    lines.append(f".meas tran latch1 find par('v(xcore.xcolumn1.OUT)-v(xcore.xcolumn1.OUTB)') when {at_sample_end}")
-    lines.append(".meas tran latch_split_six_mv param='-1000 * latch1'")
-    lines.append(f".meas tran line0 find par('v(xcore.xcolumn0.BL)-v(xcore.xcolumn0.BLB)') when {at_power}")
-    lines.append(f".meas tran line1 find par('v(xcore.xcolumn1.BL)-v(xcore.xcolumn1.BLB)') when {at_power}")
-    lines.append(".meas tran line_split_six_mv param='-1000 * line1'")
-
-    # the losing node (OUT, both probes read 0) while either stack of the output latch can conduct
-    for column in (0, 1):
-        inner = f"xcore.xcolumn{column}"
-        lines.append(f"bopen{column} OPEN{column} 0 v=(v(xcore.PWR) > v(VDD)/2 && "
-                     f"max(v({inner}.xlatch.set), v({inner}.xlatch.reset)) > {STACK_ON} * v(VDD)) ? v({inner}.OUT) : 0")
-        lines.append(f".meas tran open{column} max v(OPEN{column}) {window}")
-    lines.append(".meas tran open_level_pct param='100 * max(open0, open1) / vdd'")
-    checks, totals = reads_checked(timeline, [(2, word), (3, word), (4, word)], 2, "read")
+    checks, totals = reads_checked(timeline, [(2, word), (3, word)], 2, "read")
     lines += checks
     lines.append(f".meas tran errors param='{' + '.join(totals)}'")
     # a step of 0.1 ns stalls with a timestep too small before the first edge at ss_cold
     lines += control(timeline.stop, "0.05n")
-    return "\n".join(lines) + "\n"
-
-
-def residue_deck():
-    # every column reads the opposite bit from the read before, back to back
-    words = [0x6C93, 0x6C93 ^ 0xFFFF]
-    addresses = [5, 10]
-    cycles = [cycle(), cycle("write", addresses[0], words[0]), cycle("write", addresses[1], words[1]),
-              cycle("read", addresses[0]), cycle("read", addresses[1])]
-    timeline = Timeline(cycles)
-    timeline.levels = enable_waves(timeline)
-    lines = header("lyssram latch residue at the release of the equalizer between two reads", CORE_FILES)
-    lines += sources(timeline, CORE_PINS, "VBENCH") + trim_ties("VBENCH") + output_loads("VBENCH")
-    lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} VDD 0 lyssram_core", ""]
-
-    # EQ falls at the start of the second read's sample
-    second = timeline.edges[4]
-    at_release = f"v(xcore.EQ)='vdd/2' fall=1 td={second * 1e9:.4f}n"
-    residues = []
-    for bit in range(BITS):
-        column = f"xcore.xcolumn{bit}"
-        lines.append(f".meas tran residue{bit} find par('abs(v({column}.OUT)-v({column}.OUTB))') when {at_release}")
-        residues.append(f"residue{bit}")
-    lines.append(f".meas tran residue_mv param='1000 * {nested('max', residues)}'")
-    lines.append(f".meas tran t_release when {at_release}")
-    lines.append(f".meas tran t_equalize when v(xcore.EQ)='vdd/2' rise=1 td={(second - 7e-9) * 1e9:.4f}n")
-    lines.append(".meas tran equalize_ns param='(t_release - t_equalize) * 1e9'")
-    checks, totals = reads_checked(timeline, [(3, words[0])], 3, "read")
-    lines += checks
-    lines.append(f".meas tran errors param='{' + '.join(totals)}'")
-    # the run ends once the second read has sampled
-    lines += control(second + 3e-9, "0.1n")
     return "\n".join(lines) + "\n"
 
 
@@ -877,8 +782,7 @@ def control(stop, max_step, settings=()):
 
 DECKS = {"access": access_deck, "pattern": pattern_deck, "main": main_deck, "read_current": read_current_deck,
          "standby": standby_deck, "kickback": kickback_deck, "energy": energy_deck,
-         "q_hold": q_hold_deck, "detector": detector_deck, "energy_consumers": energy_consumers_deck,
-         "residue": residue_deck}
+         "q_hold": q_hold_deck, "detector": detector_deck, "energy_consumers": energy_consumers_deck}
 
 
 if __name__ == "__main__":

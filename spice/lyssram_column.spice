@@ -22,5 +22,5 @@ xcell15 BL BLB WL15 VDD VSS lyssram_bitcell
 xprecharge BL BLB PCHI_N VDD lyssram_precharge
 xwrite BL BLB D WRI VDD VSS lyssram_write_driver
 xsense BL BLB EQ SMP_N PWR PWR_N OUT OUTB VDD VSS lyssram_sense_amp
-xlatch OUT OUTB PWR_N Q VDD VSS lyssram_output_latch
+xlatch OUT OUTB OLE Q VDD VSS lyssram_output_latch
 .ends lyssram_column

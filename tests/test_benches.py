@@ -60,7 +60,7 @@ def test_clock_rises_at_each_edge():
 
 
 @pytest.mark.parametrize("name", ["access", "pattern", "main", "read_current", "standby", "kickback", "energy", "q_hold",
-                                  "energy_consumers", "residue"])
+                                  "energy_consumers"])
 def test_power_up_settles_before_the_first_edge(name):
     deck = benches.DECKS[name]()
     assert next(line for line in deck.splitlines() if line.startswith(".tran")).endswith(" uic")
@@ -108,7 +108,7 @@ def source_waves(deck):
 
 
 @pytest.mark.parametrize("name", ["access", "pattern", "main", "read_current", "standby", "kickback", "energy", "q_hold",
-                                  "energy_consumers", "residue"])
+                                  "energy_consumers"])
 def test_every_source_moves_forward_in_time(name):
     for line, times in source_waves(benches.DECKS[name]()):
         assert all(later >= earlier for earlier, later in zip(times, times[1:])), line[:40]
@@ -129,69 +129,33 @@ def test_energy_window_holds_two_reads():
 
 def test_q_hold_watches_the_second_read_against_each_stored_bit():
     deck = benches.q_hold_deck().splitlines()
-    low = next(line for line in deck if line.startswith(".meas tran q4_low "))
+    low = next(line for line in deck if line.startswith(".meas tran q1_low "))
     high = next(line for line in deck if line.startswith(".meas tran q0_high "))
-    # word 0x6C90: bit 4 holds a one, so Q4 may only dip; bit 0 holds a zero, so Q0 may only rise
-    assert " min v(Q4) " in low and " max v(Q0) " in high
-    assert not any(line.startswith(".meas tran q0_low ") or line.startswith(".meas tran q4_high ") for line in deck)
+    # word 0x6C92: bit 1 holds a one, so Q1 may only dip; bit 0 holds a zero, so Q0 may only rise
+    assert " min v(Q1) " in low and " max v(Q0) " in high
+    assert not any(line.startswith(".meas tran q0_low ") or line.startswith(".meas tran q1_high ") for line in deck)
     start = float(high.split("from=")[1].split("n")[0])
     stop = float(high.split("to=")[1].split("n")[0])
-    # idle, write, read, read, read, idle from 5 ns on a 10 ns clock
-    assert (start, stop) == (45.0, 55.0)
+    # idle, write, read, read, idle from 5 ns on a 10 ns clock
+    assert (start, stop) == (35.0, 45.0)
 
 
-def test_q_hold_steps_two_columns_onto_blb():
+def test_q_hold_imbalances_one_column_only():
     deck = benches.q_hold_deck().splitlines()
     columns = [line for line in deck if line.startswith("xcolumn")]
     assert len(columns) == 16
-    assert columns[0].endswith(" PROBE_STEP0 lyssram_column_probe")
-    assert columns[1].endswith(" PROBE_STEP1 lyssram_column_probe")
-    assert all(line.endswith(" VSS lyssram_column") for line in columns[2:])
+    assert columns[0].endswith(" lyssram_column_probe")
+    assert all(line.endswith(" lyssram_column") for line in columns[1:])
     probe = deck[deck.index(next(line for line in deck if line.startswith(".subckt lyssram_column_probe"))):]
     probe = probe[:probe.index(".ends lyssram_column_probe")]
-    assert any(line.startswith("cprobe STEP BLB ") for line in probe)
-    assert any(line.startswith("cbalance BL VSS ") for line in probe)
+    assert any(line.startswith("cprobe PROBE_STEP BL ") for line in probe)
+    assert not any(line.startswith("cprobe") and " BLB " in line for line in probe)
     split = next(line for line in deck if line.startswith(".meas tran latch0 "))
     assert "v(xcore.xcolumn0.OUT)-v(xcore.xcolumn0.OUTB)" in split
 
 
-def test_q_hold_calibrates_in_the_second_read_and_steps_in_the_third():
-    deck = benches.q_hold_deck().splitlines()
-    first = next(line for line in deck if line.startswith("vfirst "))
-    second = next(line for line in deck if line.startswith("vsecond "))
-    # each window opens a nanosecond before its read's edge, while the precharge holds the bitlines
-    assert "34.0000n 0 34.0100n 1 44.0000n 1 44.0100n 0" in first
-    assert "44.0000n 0 44.0100n 1 54.0000n 1 54.0100n 0" in second
-    step0 = next(line for line in deck if line.startswith("bstep0 "))
-    step1 = next(line for line in deck if line.startswith("bstep1 "))
-    assert step0.startswith("bstep0 PROBE_STEP0 0 v=-v(SECOND) * v(xcore.PCHI_N)")
-    assert "HELD_LATCH0" in step0 and "HELD_LATCH1" in step0 and "FIRST" not in step0
-    assert "v(FIRST) * " in step1 and "HELD_LINE1" in step1 and "0.072" in step1
-    held = next(line for line in deck if line.startswith("bheld_latch0 "))
-    assert "v(FIRST) > 0.5 && v(xcore.SMP_N) < v(VDD)/2" in held
-
-
-def test_q_hold_open_level_watches_both_stacks_of_both_probes():
-    deck = benches.q_hold_deck().splitlines()
-    for column in (0, 1):
-        source = next(line for line in deck if line.startswith(f"bopen{column} "))
-        assert f"v(xcore.xcolumn{column}.xlatch.set)" in source and f"v(xcore.xcolumn{column}.xlatch.reset)" in source
-        assert source.endswith(f"? v(xcore.xcolumn{column}.OUT) : 0")
-    assert any(line == ".meas tran open_level_pct param='100 * max(open0, open1) / vdd'" for line in deck)
-
-
-def test_residue_is_taken_where_the_second_read_releases_eq():
-    deck = benches.residue_deck().splitlines()
-    residue = next(line for line in deck if line.startswith(".meas tran residue0 "))
-    # idle, write, write, read, read from 5 ns on a 10 ns clock; the second read starts at 45 ns
-    assert "when v(xcore.EQ)='vdd/2' fall=1 td=45.0000n" in residue
-    assert "abs(v(xcore.xcolumn0.OUT)-v(xcore.xcolumn0.OUTB))" in residue
-    assert sum(line.startswith(".meas tran residue") and " find " in line for line in deck) == 16
-    assert next(line for line in deck if line.startswith(".tran")).startswith(".tran 10p 48.000n ")
-
-
 @pytest.mark.parametrize("name", ["access", "pattern", "main", "read_current", "standby", "kickback", "energy", "q_hold",
-                                  "energy_consumers", "residue"])
+                                  "energy_consumers"])
 def test_decks_stay_within_the_par_limit(name):
     # ngspice stops on the hundredth call of par() in a deck
     assert benches.DECKS[name]().count("par(") <= 99

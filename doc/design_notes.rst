@@ -182,6 +182,34 @@ Read current over its row
    the pattern bench had been run at every corner on the 1.0 um gates. The row stays open
    until the phase logic and the line drivers are trimmed.
 
+Split lowered against the kickback
+   A trial cell with access devices 0.15 um wide and 0.65 um long and pull-ups 0.3 um long
+   read 26.6 uA at tt against 64.7 uA (DC runs of the cell). With a full-height WLE and a
+   replica row of a quarter of a row's gates, it brought the latch split at code 01 to
+   145 mV at tt (trim bench) and a read to 1573 fJ (energy bench), and kept read_snm,
+   write_margin, taps_rising and detector_margin. The kickback rose to 15.3 mV at tt and
+   21.7 mV at ff_hot, against 11.2 and 12.5 mV with the 255 mV split. At the smaller split the
+   latch stays longer near its common mode, and the drawn coupling of each bitline to its
+   latch node carries more of both nodes' swing onto the bitlines. The longer devices also
+   widened the slice from 2.80 to 4.18 um. The trial was not taken, and the split stays at
+   code 01 of the present cell until that coupling is removed from the drawing.
+
+Output latch that kept the last decision
+   A trial opened each stack of the output latch from a detector on the latch nodes, cut each
+   keeper while its side was written, took OLE off the columns and narrowed the sense latch
+   (pair 0.8/0.35 um, header 0.3 um, footer 0.5 um). Detectors that switched at a fixed level
+   opened both stacks of a column near balance at ff_hot, because the latch's metastable
+   level (0.50 V at ff_hot, 0.45 V at ss_cold in DC runs that are not kept) lay below their
+   trip points at every sizing tried. Detectors whose PMOS took its source from the opposite
+   latch node fixed that, and a read came to 1556 fJ at tt. In the CI run of the trial
+   (commit 9544109) the split left between OUT and OUTB when EQ fell rose to 242 mV at ss_cold
+   and 182 mV at sf_cold, against 135 to 138 mV at ss_cold before. The model bench's block
+   runs at ss_cold then started the read with 50 mV of split already on the latch nodes and
+   never saw the separation rise through its probe level, and its slice search at sf_cold
+   found 37 mV of split with the word line barely on, so model_agreement had no figure at
+   two corners. The trial was taken back. The output latch can open from the decision only
+   once the equalizer erases the last decision at ss_cold.
+
 Cases shown by simulation
 -------------------------
 

@@ -328,3 +328,84 @@ against the 40 samples, the trim rule's arithmetic, the lag of the 0.5 um pass g
 reset asserted in the high phase of a write, the release of reset, a write followed by a read
 at ss and -40 C with the slower precharge, deselected cycles with the clock stopped low, and
 the equalizer at ss and -40 C behind the precharged start of the latch nodes.
+
+Review of the read energy
+-------------------------
+
+A read at tt drew 1641 fJ on the extracted slice, against the plan's 1194 fJ. A copy of the
+energy bench with a supply probe on every gate split that read by consumer, and the cases
+below were found with it and with the benches named. Each was run on its shortest bench.
+No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - OLE opens the output latch a fixed delay after PWR. At ff_hot the losing node was
+       below 0.3 V 84 ps after PWR and OLE reached 10% at 106 ps, so a column near balance
+       has both stacks conducting while both latch nodes are still high.
+     - high
+     - None in this change. A trial drove each stack from a detector on the latch nodes,
+       whose PMOS takes its gate from one node and its source from the other, and cut each
+       keeper while its side was written. A first detector that switched at a fixed level
+       opened both stacks near balance at ff_hot (Q moved by 1316 mV in the q_hold bench with
+       the probe column 2.8 mV of latch split from its flip point), because the latch's
+       metastable level lies below any such trip point. The differential detector held Q
+       within 15.0 mV at ff_hot and 9.7 mV at ss_cold with the probe a few mV from its flip
+       point, and a read came to 1556 fJ (13.05 uA in the read_current bench). It also raised
+       the split left between OUT and OUTB when EQ falls to 242 mV at ss_cold and 182 mV at
+       sf_cold, so the model bench's block runs at ss_cold and its slice search at sf_cold
+       no longer erased the last decision and gave no figure. The trial was taken back,
+       and the output latch waits for the equalizer of D10.
+     - CI run of the trial (commit 9544109): q_hold, read_current and residue benches, model
+       bench at ss_cold and sf_cold
+   * - D5
+     - The latch split at the held code is set by a 65 uA cell over the shortest pulse that
+       the decoder passes, 255 mV at tt against the 116 mV that the trim rule needs.
+     - high
+     - None in this change. A trial with the access devices 0.15 by 0.65 um, the pull-ups
+       0.3 um long, a full-height WLE and a quarter-row replica brought the split at code 01
+       down to 145 mV at tt (trim bench), with read_snm, write_margin, taps_rising and
+       detector_margin still met. The kickback then rose to 21.7 mV at ff_hot, because the
+       latch stays longer near its common mode and the drawn coupling of each bitline to its
+       latch node carries more of the swing. The cell also widened the slice from 2.80 to
+       4.18 um. The trial was not taken. The split can come down only after the slice's
+       bitline to latch-node coupling is removed.
+     - latch_split (pending), kickback bench at ff_hot in the trial
+   * - D7
+     - The main job ran the access bench at both temperature ends, 7 min a run with the
+       controller on transistors, and both runs passed their 10 min limit on a busy machine.
+     - medium
+     - ``make sim`` runs the main bench, which writes one word and reads it back at tt with
+       the controller through d_cosim, in under two minutes of one core, and prints the word
+       written, the word read back and the bits read wrong.
+     - main bench (``make sim``)
+   * - D8
+     - Three benches timed out in a CI run on a busy machine, each with a cap of less than
+       twice its lone run.
+     - high
+     - Every cap is at least twice a lone run at its slowest corner (access 20 min, read
+       current 25 min, pattern 45 min). The pattern bench keeps ngspice's time-step
+       tolerance at 7, which any XSPICE device had cut to 1, saves only the nodes it
+       measures, and its controller moves 150 ps after the clock rather than the 1 ns
+       default of d_cosim. A lone run takes 16.4 to 19.9 min a corner, against 27 to 32 min
+       before, with no bit read wrong at any corner.
+     - CI run time and bench times in the README
+   * - D10
+     - At ss_cold, 135 to 138 mV stood between OUT and OUTB when EQ fell between back-to-back
+       reads, about one offset sigma on the bitlines once the precharge let go.
+     - high
+     - None in this change. The unpowered latch keeps its nodes apart through the header's
+       and tail's floating nodes, while the NMOS equalizer, passing mid-supply, is nearly off,
+       and a wider equalizer made it worse in hand runs of the trial of D4. A PMOS on each
+       latch node, gated by a local inverse of EQ, left under 0.1 mV in a hand run at ss_cold,
+       and the slice has no track for it yet. A residue bench, which reads the split between
+       OUT and OUTB when EQ falls after a read of the opposite bit, was built with the trial of
+       D4 and leaves with it. It gave 242 mV at ss_cold and 182 mV at sf_cold on the trial.
+     - residue bench in the CI run of the trial (commit 9544109)

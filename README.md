@@ -136,9 +136,36 @@ word line that peaked at 80 to 88% of VDD, drew 1277 fJ a read. Three changes ac
 rise. The decoder was widened so that the word line reaches VDD at every corner (rows, 109 to
 258 fJ). The extracted slice carries 85.7 fF of wiring, against the 17 fF of the old
 estimates. The tail hold of the sense amplifier adds about 35 fJ, and the 0.5 um pass gates
-save about 49 fJ. The read_current row is therefore further from its limit than before, and
-the next lever is a cell read current about half the present one, which would let a
-full-height window split the bitlines by about 100 mV in place of 255 mV.
+save about 49 fJ.
+
+The energy_consumers bench splits the same reads by consumer, with every leaf of the column
+on its own supply. The drawn slice has one VDD net, so this bench runs the schematic column
+with the wiring of the extraction entered as estimates on the column's own nets (the wiring
+inside the leaves, about 8.6 fF a column, is left out), and its column figures run about
+40 fJ under the energy bench's. Its consumers add up to its supply's own total. The figures
+are from its run at tt on commit d982245.
+
+| consumer | energy a read |
+|---|---|
+| phase generator with its seven lines and the WLE driver | 652 fJ |
+| decoder, word line and replica | 260 fJ |
+| precharge: bitline restore and the latch nodes recharged through the pass gates | 259 fJ |
+| output latches and Q | 209 fJ |
+| sense amplifiers | 173 fJ |
+| core input buffers | 47 fJ |
+| delay line | 38 fJ |
+| bitcells and write drivers | 0.1 fJ |
+| total | 1637 fJ |
+
+Two trials on the sense path and the cell were run and not taken. The first opened the output
+latch from detectors on the latch nodes, cut its keepers while written, took OLE off the
+columns and narrowed the sense latch: 1556 fJ a read and 13.05 uA in the read_current bench,
+with read access at ss_cold and 105 C rising from 4.42 to 4.72 ns (CI run of commit 9544109).
+The sense latch then kept 242 mV of its last decision at ss_cold when EQ fell, and the model
+bench gave no figure at two corners. The second weakened the cell to about 40% of its read
+current, which brought the latch split at code 01 to 145 mV at tt and a read to 1573 fJ, but
+the kickback rose to 21.7 mV at ff_hot. Both are described in `doc/design_notes.rst`, and
+the read_current row stays on the pending list with its attempts and an estimate of the floor.
 
 ### Run times
 
@@ -239,7 +266,10 @@ SG13G2 PDK under `PDK_ROOT` and the `signoff` command, which is the sign-off too
 whose last line reads SIGNOFF PASS is signed off. `SIGNOFF OPEN` means that every failure is on
 the pending list below.
 
-The main job builds the macro and simulates a write and a read at typical:
+The main job builds the macro, runs the controller's testbench, and writes one word and reads
+it back at typical, with the core on transistors and the controller's register-transfer design
+through d_cosim. It takes about two minutes of one core and prints the word written, the word
+read back and the bits read wrong, and it fails on any bit read wrong:
 
 ```
 make sim

@@ -582,20 +582,27 @@ def energy_deck():
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} {supplies} 0 "
               "lyssram_core_split", ""]
 
-    # the last two reads each flip every output; energy is averaged over them
+    lines += read_energy(timeline, words, {group: f"v{group}" for group in GROUPS})
+    return "\n".join(lines) + "\n"
+
+
+def read_energy(timeline, words, meters, extra=()):
+    """Energy of each meter over the last two reads, which each flip every output, and the reads checked."""
     start = timeline.edges[5] - 1e-9
     stop = timeline.edges[7] - 1e-9
     window = f"from={start * 1e9:.4f}n to={stop * 1e9:.4f}n"
-    for group in GROUPS:
-        lines.append(f".meas tran q_{group} integ i(v{group}) {window}")
-        lines.append(f".meas tran e_{group}_fj param='-q_{group} * vdd / 2 * 1e15'")
-    lines.append(f".meas tran e_read_fj param='{' + '.join(f'e_{group}_fj' for group in GROUPS)}'")
+    lines = []
+    for name, meter in meters.items():
+        lines.append(f".meas tran q_{name} integ i({meter}) {window}")
+        lines.append(f".meas tran e_{name}_fj param='-q_{name} * vdd / 2 * 1e15'")
+    lines.append(f".meas tran e_read_fj param='{' + '.join(f'e_{name}_fj' for name in meters)}'")
+    lines += [line.format(window=window) for line in extra]
     expected = [(3 + index, words[(1, 0, 1, 0)[index]]) for index in range(4)]
     checks, totals = reads_checked(timeline, expected, 3, "read")
     lines += checks
     lines.append(f".meas tran errors param='{' + '.join(totals)}'")
     lines += control(timeline.stop, "0.1n")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 # Wiring of one column on its own nets, fF, summed from the extraction of the drawn slice with
@@ -677,23 +684,11 @@ def energy_consumers_deck():
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} {' '.join(ports)} 0 "
               "lyssram_core_consumers", ""]
 
-    # the last two reads each flip every output; energy is averaged over them
-    start = timeline.edges[5] - 1e-9
-    stop = timeline.edges[7] - 1e-9
-    window = f"from={start * 1e9:.4f}n to={stop * 1e9:.4f}n"
-    for consumer in consumers:
-        lines.append(f".meas tran q_{consumer} integ i(vmeter_{consumer}) {window}")
-        lines.append(f".meas tran e_{consumer}_fj param='-q_{consumer} * vdd / 2 * 1e15'")
-    lines.append(f".meas tran e_read_fj param='{' + '.join(f'e_{consumer}_fj' for consumer in consumers)}'")
     # the supply's own integral, against the sum of its consumers
-    lines.append(f".meas tran q_supply integ i(vsupply) {window}")
-    lines.append(".meas tran e_supply_fj param='-q_supply * vdd / 2 * 1e15'")
-    lines.append(".meas tran e_unassigned_fj param='e_supply_fj - e_read_fj'")
-    expected = [(3 + index, words[(1, 0, 1, 0)[index]]) for index in range(4)]
-    checks, totals = reads_checked(timeline, expected, 3, "read")
-    lines += checks
-    lines.append(f".meas tran errors param='{' + '.join(totals)}'")
-    lines += control(timeline.stop, "0.1n")
+    supply_check = [".meas tran q_supply integ i(vsupply) {window}",
+                    ".meas tran e_supply_fj param='-q_supply * vdd / 2 * 1e15'",
+                    ".meas tran e_unassigned_fj param='e_supply_fj - e_read_fj'"]
+    lines += read_energy(timeline, words, {consumer: f"vmeter_{consumer}" for consumer in consumers}, supply_check)
     return "\n".join(lines) + "\n"
 
 

@@ -61,7 +61,7 @@ Results
 -------
 
 The figures come from the whole `signoff run` of `.ci/run` on a clean clone of this change
-(commit 6d1b92a), at the corner named, which is the worst one for rows held at every corner.
+(commit 4a42856), at the corner named, which is the worst one for rows held at every corner.
 The column slice is drawn and extracted (capacitance only). A row whose bench holds
 lyssram_column simulates that extraction inside the schematic macro, and is marked extracted.
 The leaf cells that such a bench uses outside the column, the rows, the timing chain and the
@@ -97,7 +97,7 @@ The project's own rows, from the same run:
 | trim_code (code chosen less code held) | 0 | 0 | tt | extracted |
 | detector_margin | at least 300 mV | 462 mV | ss_cold | extracted |
 | q_hold_glitch | at most 100 mV | 22.6 mV | ff_hot | extracted |
-| write_release | at least 1 ps | 637 ps | ff_hot | extracted |
+| write_release | at least 1 ps | 640 ps | ff_hot | extracted |
 | no_reopen | at most 100 mV | 43.1 mV | ff_hot | extracted |
 | long_stop_common_mode | at least 90% of VDD | 96.5% | ss_cold | schematic |
 | taps_rising | at least 10 ps | 10.81 ps | ff_hot | schematic |
@@ -169,29 +169,32 @@ the read_current row stays on the pending list with its attempts and an estimate
 
 ### Run times
 
-Each run takes one core. The figures come from the CI run of this change, with up to eight
-runs sharing the machine.
+Each run takes one core. The figures come from the CI run of commit 4a42856, with up to eight
+runs sharing the machine, and are taken from the times of each run's files.
 
-| run | measured |
-|---|---|
-| pattern, one corner (the longest bench) | 27.2 to 32.4 min |
-| read_current, tt | 10.3 min |
-| access, one corner and temperature | 6.5 to 7.7 min |
-| trim, tt | 5.2 min |
-| standby, one corner | 4.3 to 4.7 min |
-| q_hold, one corner | 2.1 to 2.2 min |
-| kickback, one corner | 1.7 to 2.0 min |
-| model, one corner | 1.5 to 2.0 min |
-| flow, controller | 1.2 min |
-| detector, one corner | 1.0 to 1.2 min |
-| offset, one sample | 0.7 to 1.1 min |
-| ctrl, controller testbench and reset test | a few seconds |
-| whole CI on 8 cores | 52 min (6d1b92a), 46 min (a7e5bcb, alone on the machine) |
+| run | measured | cap |
+|---|---|---|
+| pattern, one corner (the longest bench) | 16.4 to 19.0 min | 45 min |
+| read_current, tt | 9.6 min | 25 min |
+| access, one corner and temperature | 5.6 to 6.9 min | 20 min |
+| trim, tt | 6.0 min | 15 min |
+| standby, one corner | 3.5 to 3.6 min | 30 min |
+| q_hold, one corner | 2.2 to 2.3 min | 10 min |
+| model, one corner | 1.5 to 1.8 min | 10 min |
+| kickback, one corner | 1.3 to 1.5 min | 30 min |
+| detector, one corner | 1.1 to 1.3 min | 30 min |
+| flow, controller | 1.0 min | 5 min |
+| offset, one sample | 0.6 to 0.9 min | 30 min |
+| main (`make sim`, not in CI) | 1.7 min alone | 10 min |
+| whole CI on 8 cores | 36.9 min wall, about 231 min of one core in the rows' runs | 120 min |
 
-The whole CI run meets the 60 minute limit. Two simulations outside CI shared the machine
-for part of the first run. The second, on a7e5bcb, which changed only how the model bench
-reads its logs, gave the same figure for every row. The pattern bench, with its own limit of 45 minutes, is the longest
-single run and sets the length of the sign-off.
+The pattern bench had taken 27 to 32 min a corner. Its controller runs through d_cosim, and
+any XSPICE device makes ngspice cut its time-step tolerance from 7 to 1 for the whole circuit,
+so the bench now sets it back to 7 as every other macro bench runs, saves only the nodes that
+it measures, and keeps its idle cycles to 5 ns. Every cap is at least twice a lone run at the
+slowest corner. The planted faults and the slice configuration add a few minutes to the whole
+run. On a machine with two cores the rows' runs alone would take about 116 min, so CI there
+would run over its 120 minute limit once the build and the faults are counted.
 
 Column slice
 ------------

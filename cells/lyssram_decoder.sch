@@ -153,113 +153,52 @@ C {lab_pin.sym} 2980 0 0 0 {name=l77 lab=ROW_N15,ROW_N14,ROW_N13,ROW_N12,ROW_N11
 C {lab_pin.sym} 3020 -30 0 0 {name=l78 lab=WL15,WL14,WL13,WL12,WL11,WL10,WL9,WL8,WL7,WL6,WL5,WL4,WL3,WL2,WL1,WL0}
 C {lab_pin.sym} 3020 0 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 3020 30 0 0 {name=l80 lab=VSS}
-T {replica path, the same gates with the address inputs held active} 1160 680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPREPE l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPHIGHE} 1160 850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 800 0 0 {name=l81 lab=WLE}
-C {lab_pin.sym} 1220 770 0 0 {name=l82 lab=VDD}
-C {lab_pin.sym} 1220 800 0 0 {name=l83 lab=VDD}
-C {lab_pin.sym} 1220 830 0 0 {name=l84 lab=REPLICA_HIGH_N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MPREPA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPHIGHA, held off} 1160 1050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 1000 0 0 {name=l85 lab=VDD}
-C {lab_pin.sym} 1220 970 0 0 {name=l86 lab=VDD}
-C {lab_pin.sym} 1220 1000 0 0 {name=l87 lab=VDD}
-C {lab_pin.sym} 1220 1030 0 0 {name=l88 lab=REPLICA_HIGH_N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPREPB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPHIGHB, held off} 1160 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 1200 0 0 {name=l89 lab=VDD}
-C {lab_pin.sym} 1220 1170 0 0 {name=l90 lab=VDD}
-C {lab_pin.sym} 1220 1200 0 0 {name=l91 lab=VDD}
-C {lab_pin.sym} 1220 1230 0 0 {name=l92 lab=REPLICA_HIGH_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MNREPE l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MNHIGHE} 1160 1450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 1400 0 0 {name=l93 lab=WLE}
-C {lab_pin.sym} 1220 1370 0 0 {name=l94 lab=REPLICA_HIGH_N}
-C {lab_pin.sym} 1220 1400 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 1220 1430 0 0 {name=l96 lab=REPLICA_HIGH_MID}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MNREPA l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MNHIGHA, held on} 1160 1650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 1600 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 1220 1570 0 0 {name=l98 lab=REPLICA_HIGH_MID}
-C {lab_pin.sym} 1220 1600 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 1220 1630 0 0 {name=l100 lab=REPLICA_HIGH_FOOT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MNREPB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MNHIGHB, held on} 1160 1850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 1800 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 1220 1770 0 0 {name=l102 lab=REPLICA_HIGH_FOOT}
-C {lab_pin.sym} 1220 1800 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 1220 1830 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MPREP l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPHIGH} 1760 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1780 1200 0 0 {name=l105 lab=REPLICA_HIGH_N}
-C {lab_pin.sym} 1820 1170 0 0 {name=l106 lab=VDD}
-C {lab_pin.sym} 1820 1200 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 1820 1230 0 0 {name=l108 lab=REPLICA_HIGH}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1400 0 0 {name=MNREP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MNHIGH} 1760 1450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1780 1400 0 0 {name=l109 lab=REPLICA_HIGH_N}
-C {lab_pin.sym} 1820 1370 0 0 {name=l110 lab=REPLICA_HIGH}
-C {lab_pin.sym} 1820 1400 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 1820 1430 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPREPROWH l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPROWH} 2360 1050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 1000 0 0 {name=l113 lab=REPLICA_HIGH}
-C {lab_pin.sym} 2420 970 0 0 {name=l114 lab=VDD}
-C {lab_pin.sym} 2420 1000 0 0 {name=l115 lab=VDD}
-C {lab_pin.sym} 2420 1030 0 0 {name=l116 lab=REPLICA_ROW_N}
+T {replica word line: a dummy row on the selected high predecode line, with a quarter of a row's load; each stage is skewed, so RWL rises with the row and falls after it} 1160 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MPREP[3:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {whichever predecode line is selected raises it} 1760 850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1780 800 0 0 {name=l201 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
+C {lab_pin.sym} 1820 830 0 0 {name=l202 lab=REPLICA_HIGH}
+C {lab_pin.sym} 1820 800 0 0 {name=l203 lab=VDD}
+C {lab_pin.sym} 1820 770 0 0 {name=l204 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNREP[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow stack of four, the slow edge} 1760 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1780 1000 0 0 {name=l205 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
+C {lab_pin.sym} 1820 970 0 0 {name=l206 lab=REPLICA_HIGH,REPLICA_STACK2,REPLICA_STACK1,REPLICA_STACK0}
+C {lab_pin.sym} 1820 1000 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 1820 1030 0 0 {name=l208 lab=REPLICA_STACK2,REPLICA_STACK1,REPLICA_STACK0,VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPREPROWH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {narrow, the slow edge} 2360 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 1000 0 0 {name=l209 lab=REPLICA_HIGH}
+C {lab_pin.sym} 2420 1030 0 0 {name=l210 lab=REPLICA_ROW_N}
+C {lab_pin.sym} 2420 1000 0 0 {name=l211 lab=VDD}
+C {lab_pin.sym} 2420 970 0 0 {name=l212 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MPREPROWL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of MPROWL, held off} 2360 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 1200 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 2420 1170 0 0 {name=l118 lab=VDD}
-C {lab_pin.sym} 2420 1200 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 2420 1230 0 0 {name=l120 lab=REPLICA_ROW_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MNREPROWH l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MNROWH} 2360 1450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 1400 0 0 {name=l121 lab=REPLICA_HIGH}
-C {lab_pin.sym} 2420 1370 0 0 {name=l122 lab=REPLICA_ROW_N}
-C {lab_pin.sym} 2420 1400 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 2420 1430 0 0 {name=l124 lab=REPLICA_ROW_MID}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MNREPROWL l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MNROWL, held on} 2360 1650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 1600 0 0 {name=l125 lab=VDD}
-C {lab_pin.sym} 2420 1570 0 0 {name=l126 lab=REPLICA_ROW_MID}
-C {lab_pin.sym} 2420 1600 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 2420 1630 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1200 0 0 {name=MPREPDRV l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPDRV} 2960 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2980 1200 0 0 {name=l129 lab=REPLICA_ROW_N}
-C {lab_pin.sym} 3020 1170 0 0 {name=l130 lab=VDD}
-C {lab_pin.sym} 3020 1200 0 0 {name=l131 lab=VDD}
-C {lab_pin.sym} 3020 1230 0 0 {name=l132 lab=RWL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1400 0 0 {name=MNREPDRV l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MNDRV} 2960 1450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2980 1400 0 0 {name=l133 lab=REPLICA_ROW_N}
-C {lab_pin.sym} 3020 1370 0 0 {name=l134 lab=RWL}
-C {lab_pin.sym} 3020 1400 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 3020 1430 0 0 {name=l136 lab=VSS}
-T {three idle row gates on REPLICA_HIGH, so it carries the load of a real predecode line} 2360 1880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2000 0 0 {name=MPIDLEH[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPROWH} 2360 2050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 2000 0 0 {name=l137 lab=REPLICA_HIGH}
-C {lab_pin.sym} 2420 1970 0 0 {name=l138 lab=VDD}
-C {lab_pin.sym} 2420 2000 0 0 {name=l139 lab=VDD}
-C {lab_pin.sym} 2420 2030 0 0 {name=l140 lab=IDLE_ROW_N2,IDLE_ROW_N1,IDLE_ROW_N0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2200 0 0 {name=MPIDLEL[2:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPROWL, held on} 2360 2250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 2200 0 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 2420 2170 0 0 {name=l142 lab=VDD}
-C {lab_pin.sym} 2420 2200 0 0 {name=l143 lab=VDD}
-C {lab_pin.sym} 2420 2230 0 0 {name=l144 lab=IDLE_ROW_N2,IDLE_ROW_N1,IDLE_ROW_N0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=MNIDLEH[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MNROWH} 2360 2450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 2400 0 0 {name=l145 lab=REPLICA_HIGH}
-C {lab_pin.sym} 2420 2370 0 0 {name=l146 lab=IDLE_ROW_N2,IDLE_ROW_N1,IDLE_ROW_N0}
-C {lab_pin.sym} 2420 2400 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 2420 2430 0 0 {name=l148 lab=IDLE_MID2,IDLE_MID1,IDLE_MID0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2600 0 0 {name=MNIDLEL[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MNROWL, held off} 2360 2650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 2600 0 0 {name=l149 lab=VSS}
-C {lab_pin.sym} 2420 2570 0 0 {name=l150 lab=IDLE_MID2,IDLE_MID1,IDLE_MID0}
-C {lab_pin.sym} 2420 2600 0 0 {name=l151 lab=VSS}
-C {lab_pin.sym} 2420 2630 0 0 {name=l152 lab=VSS}
+C {lab_pin.sym} 2380 1200 0 0 {name=l213 lab=VDD}
+C {lab_pin.sym} 2420 1230 0 0 {name=l214 lab=REPLICA_ROW_N}
+C {lab_pin.sym} 2420 1200 0 0 {name=l215 lab=VDD}
+C {lab_pin.sym} 2420 1170 0 0 {name=l216 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MNREPROWH l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast edge} 2360 1450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 1400 0 0 {name=l217 lab=REPLICA_HIGH}
+C {lab_pin.sym} 2420 1370 0 0 {name=l218 lab=REPLICA_ROW_N}
+C {lab_pin.sym} 2420 1400 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 2420 1430 0 0 {name=l220 lab=REPLICA_ROW_MID}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MNREPROWL l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {held on} 2360 1650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 1600 0 0 {name=l221 lab=VDD}
+C {lab_pin.sym} 2420 1570 0 0 {name=l222 lab=REPLICA_ROW_MID}
+C {lab_pin.sym} 2420 1600 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 2420 1630 0 0 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1200 0 0 {name=MPREPDRV l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast edge into the quarter row} 2960 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 1200 0 0 {name=l225 lab=REPLICA_ROW_N}
+C {lab_pin.sym} 3020 1230 0 0 {name=l226 lab=RWL}
+C {lab_pin.sym} 3020 1200 0 0 {name=l227 lab=VDD}
+C {lab_pin.sym} 3020 1170 0 0 {name=l228 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1400 0 0 {name=MNREPDRV l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow, so RWL falls after the word line} 2960 1450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 1400 0 0 {name=l229 lab=REPLICA_ROW_N}
+C {lab_pin.sym} 3020 1370 0 0 {name=l230 lab=RWL}
+C {lab_pin.sym} 3020 1400 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 3020 1430 0 0 {name=l232 lab=VSS}

@@ -1,7 +1,9 @@
 # device sizes (um), as in the schematics
 set bit_pull_down_w 0.5
 set bit_pull_up_w 0.15
-set bit_access_w 0.2
+set bit_pull_up_l 0.3
+set bit_access_w 0.15
+set bit_access_l 0.65
 set bit_l 0.13
 
 set pre_bl_w 0.4
@@ -314,8 +316,11 @@ proc port_label {name layer x y} {
 
 # bitcell
 
-set bit_items [list c [list g $bit_access_w $bit_l] c [list g $bit_pull_down_w $bit_l] c \
-    [list g $bit_pull_down_w $bit_l] c [list g $bit_access_w $bit_l] c]
+# the pull-down gates get the pull-up's extra length as spacing, so the poly of each
+# inverter lines up across the two rows
+set bit_pad [expr {($bit_pull_up_l - $bit_l) / 2.0}]
+set bit_items [list c [list g $bit_access_w $bit_access_l] c [list g $bit_pull_down_w $bit_l $bit_pad] c \
+    [list g $bit_pull_down_w $bit_l $bit_pad] c [list g $bit_access_w $bit_access_l] c]
 set bit_strip [strip_length $bit_items]
 set cell_w [snap5 [expr {$bit_strip + 0.22}]]
 set bit_x [expr {($cell_w - $bit_strip) / 2.0}]
@@ -334,7 +339,7 @@ set cell_h [snap5 [expr {max($bit_p_top + 0.21, $bit_p_y + $bit_pull_up_w + 0.33
 
 proc bitcell {x y mirror word} {
     global bit_items bit_x bit_n_y bit_p_y bit_wl_y bit_q_y bit_qb_y cell_w cell_h
-    global bit_pull_up_w bit_l cont_gate
+    global bit_pull_up_w bit_pull_up_l bit_l cont_gate
     place $x $y 1 $mirror
 
     rect nwell 0 [expr {$bit_p_y - 0.31}] $cell_w $cell_h
@@ -344,7 +349,7 @@ proc bitcell {x y mirror word} {
     set n [strip n $bit_x $bit_n_y $bit_items]
     lassign $n bl_x al_x q_x nl_x vss_x nr_x qb_x ar_x blb_x
     set p_start [expr {$q_x - 0.15}]
-    set p [strip p $p_start $bit_p_y [list c [list g $bit_pull_up_w $bit_l] c [list g $bit_pull_up_w $bit_l] c]]
+    set p [strip p $p_start $bit_p_y [list c [list g $bit_pull_up_w $bit_pull_up_l] c [list g $bit_pull_up_w $bit_pull_up_l] c]]
     lassign $p pq_x pl_x vdd_x pr_x pqb_x
     if {abs($pl_x - $nl_x) > 0.001 || abs($pr_x - $nr_x) > 0.001} {
         error "bitcell gates do not line up"
@@ -415,9 +420,37 @@ for {set k 1} {$k < $words} {incr k 2} {
     via1 $vdd_right_x [expr {$array_y + $k * $cell_h}] h
 }
 
-# periphery, drawn below the array with local y as depth under the array's lower edge
-place 0 0 1 -1
+# bitline pitch of the periphery, set by the sense amplifier's pull-up strip, whose end
+# contacts land on the bitlines
 set centre [expr {$cell_w / 2.0}]
+set sp_items [list c [list g $sa_sample_w $sa_sample_l] c [list g $sa_p_w $sa_p_l] c \
+    [list g $sa_p_w $sa_p_l] c [list g $sa_sample_w $sa_sample_l] c]
+set periphery_bl_x [expr {$centre - [strip_length $sp_items] / 2.0 + 0.15}]
+
+# the array's supply and bitlines jog onto the periphery's pitch in a band under the array,
+# the supplies first so that each bitline keeps clear of its neighbour
+set array_vdd_left_x $vdd_left_x
+set array_vdd_right_x $vdd_right_x
+set array_bl_x $bl_x
+set array_blb_x $blb_x
+set bl_x $periphery_bl_x
+set blb_x [expr {2 * $centre - $bl_x}]
+set vdd_left_x [expr {($bl_x + $vss_x) / 2.0}]
+set vdd_right_x [expr {($vss_x + $blb_x) / 2.0}]
+set jog_supply_y 0.30
+set jog_bit_y 0.75
+set jog_h 1.00
+place 0 0 1 -1
+foreach {from to y} [list $array_vdd_left_x $vdd_left_x $jog_supply_y $array_vdd_right_x $vdd_right_x $jog_supply_y \
+        $array_bl_x $bl_x $jog_bit_y $array_blb_x $blb_x $jog_bit_y] {
+    vwire m2 $from 0 $y $m2_w
+    hwire m2 $from $to $y $m2_w
+    vwire m2 $to $y $jog_h $m2_w
+}
+vwire m2 $vss_x 0 $jog_h $m2_w
+
+# periphery, drawn below the array with local y as depth under the jog band
+place 0 -$jog_h 1 -1
 set half_l [expr {$pre_l / 2.0}]
 
 proc centred {items} {
@@ -651,8 +684,6 @@ vwire m2 $vss_x $tail_top $tail_bottom $m2_w
 set out_y [expr {$s3_bottom + 0.22}]
 set outb_y [expr {$out_y + 0.48}]
 set sp_y [expr {$outb_y + 0.22}]
-set sp_items [list c [list g $sa_sample_w $sa_sample_l] c [list g $sa_p_w $sa_p_l] c \
-    [list g $sa_p_w $sa_p_l] c [list g $sa_sample_w $sa_sample_l] c]
 set p [strip p [expr {$bl_x - 0.15}] $sp_y $sp_items]
 lassign $p sp_bl sp_gsl sp_out sp_gl sp_top sp_gr sp_outb sp_gsr sp_blb
 set sp_bottom [expr {$sp_y + max($sa_sample_w, $sa_p_w, $tap_h)}]
@@ -866,12 +897,12 @@ vwire m3 $spine_right $vdd_rail_1 $vdd_rail_2 $m2_w
 
 place 0 0
 port_label VSS m2 $vss_x [expr {$array_y + $cell_h}]
-port_label VDD m2 $vdd_left_x [expr {$array_y + 0.5 * $cell_h}]
+port_label VDD m2 $array_vdd_left_x [expr {$array_y + 0.5 * $cell_h}]
 
 # output
 
 select top cell
-puts "slice [snap5 $cell_w] x [snap5 [expr {$array_top + $periphery_bottom}]] um"
+puts "slice [snap5 $cell_w] x [snap5 [expr {$array_top + $jog_h + $periphery_bottom}]] um"
 file mkdir $out_dir
 cd $out_dir
 save lyssram_column

@@ -10,6 +10,13 @@ ADDRESS = 4
 WORD_LINE = 8
 PHASE_LINE = 12
 ENABLE_LINE = 8
+# access device of the bitcell, um
+ACCESS_W = 0.15
+ACCESS_L = 0.65
+# word-line wire in one drawn slice (extracted)
+SLICE_WORD_LINE = 1.2
+# the replica word line is a quarter of a row, driven by a quarter-size row
+REPLICA_SCALE = 4
 
 
 def core(name, supplies):
@@ -39,10 +46,10 @@ def core(name, supplies):
     ]
     for row in range(WORDS):
         lines.append(f"cwire_wl{row} WL{row} VSS {WORD_LINE}f")
-    lines.append("* replica load: the access gates of one row, with their sources and drains grounded")
-    for gate in range(2 * BITS):
-        lines.append(f"xreplica{gate} VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1")
-    lines.append(f"cwire_rwl RWL VSS {WORD_LINE}f")
+    lines.append("* replica load: the access gates and wire of a quarter row, sources and drains grounded")
+    for gate in range(2 * BITS // REPLICA_SCALE):
+        lines.append(f"xreplica{gate} VSS RWL VSS VSS sg13_lv_nmos w={ACCESS_W}u l={ACCESS_L}u ng=1")
+    lines.append(f"cwire_rwl RWL VSS {(WORD_LINE + BITS * SLICE_WORD_LINE) / REPLICA_SCALE:g}f")
 
     lines += [
         "",

@@ -153,52 +153,28 @@ C {lab_pin.sym} 2980 0 0 0 {name=l77 lab=ROW_N15,ROW_N14,ROW_N13,ROW_N12,ROW_N11
 C {lab_pin.sym} 3020 -30 0 0 {name=l78 lab=WL15,WL14,WL13,WL12,WL11,WL10,WL9,WL8,WL7,WL6,WL5,WL4,WL3,WL2,WL1,WL0}
 C {lab_pin.sym} 3020 0 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 3020 30 0 0 {name=l80 lab=VSS}
-T {replica word line: a dummy row on the selected high predecode line, with a quarter of a row's load; each stage is skewed, so RWL rises with the row and falls after it} 1160 680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MPREP[3:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {whichever predecode line is selected raises it} 1760 850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1780 800 0 0 {name=l201 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
-C {lab_pin.sym} 1820 830 0 0 {name=l202 lab=REPLICA_HIGH}
-C {lab_pin.sym} 1820 800 0 0 {name=l203 lab=VDD}
-C {lab_pin.sym} 1820 770 0 0 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MNREP[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {narrow stack of four, the slow edge} 1760 1050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1780 1000 0 0 {name=l205 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
-C {lab_pin.sym} 1820 970 0 0 {name=l206 lab=REPLICA_HIGH,REPLICA_STACK2,REPLICA_STACK1,REPLICA_STACK0}
-C {lab_pin.sym} 1820 1000 0 0 {name=l207 lab=VSS}
-C {lab_pin.sym} 1820 1030 0 0 {name=l208 lab=REPLICA_STACK2,REPLICA_STACK1,REPLICA_STACK0,VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MPREPROWH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {narrow, the slow edge} 2360 1050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 1000 0 0 {name=l209 lab=REPLICA_HIGH}
-C {lab_pin.sym} 2420 1030 0 0 {name=l210 lab=REPLICA_ROW_N}
-C {lab_pin.sym} 2420 1000 0 0 {name=l211 lab=VDD}
-C {lab_pin.sym} 2420 970 0 0 {name=l212 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MPREPROWL l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPROWL, held off} 2360 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 1200 0 0 {name=l213 lab=VDD}
-C {lab_pin.sym} 2420 1230 0 0 {name=l214 lab=REPLICA_ROW_N}
-C {lab_pin.sym} 2420 1200 0 0 {name=l215 lab=VDD}
-C {lab_pin.sym} 2420 1170 0 0 {name=l216 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=MNREPROWH l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fast edge} 2360 1450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 1400 0 0 {name=l217 lab=REPLICA_HIGH}
-C {lab_pin.sym} 2420 1370 0 0 {name=l218 lab=REPLICA_ROW_N}
-C {lab_pin.sym} 2420 1400 0 0 {name=l219 lab=VSS}
-C {lab_pin.sym} 2420 1430 0 0 {name=l220 lab=REPLICA_ROW_MID}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MNREPROWL l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {held on} 2360 1650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2380 1600 0 0 {name=l221 lab=VDD}
-C {lab_pin.sym} 2420 1570 0 0 {name=l222 lab=REPLICA_ROW_MID}
-C {lab_pin.sym} 2420 1600 0 0 {name=l223 lab=VSS}
-C {lab_pin.sym} 2420 1630 0 0 {name=l224 lab=VSS}
+T {replica word line: a dummy row gate on the four high predecode lines, driving a quarter of a row's load} 1160 680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MPREP[3:0] l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR of the four lines; stack of four, wide enough that REPLICA_ROW_N rises just after the row gate of the selected row} 2360 850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 800 0 0 {name=l201 lab=HIGH3,HIGH2,HIGH1,HIGH0}
+C {lab_pin.sym} 2420 770 0 0 {name=l202 lab=VDD,REPLICA_STACK2,REPLICA_STACK1,REPLICA_STACK0}
+C {lab_pin.sym} 2420 800 0 0 {name=l203 lab=VDD}
+C {lab_pin.sym} 2420 830 0 0 {name=l204 lab=REPLICA_STACK2,REPLICA_STACK1,REPLICA_STACK0,REPLICA_ROW_N}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MNREP[3:0] l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {whichever line is selected opens the replica with its row} 2360 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2380 1000 0 0 {name=l205 lab=HIGH3,HIGH2,HIGH1,HIGH0}
+C {lab_pin.sym} 2420 970 0 0 {name=l206 lab=REPLICA_ROW_N}
+C {lab_pin.sym} 2420 1000 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 2420 1030 0 0 {name=l208 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1200 0 0 {name=MPREPDRV l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {fast edge into the quarter row} 2960 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2980 1200 0 0 {name=l225 lab=REPLICA_ROW_N}
-C {lab_pin.sym} 3020 1230 0 0 {name=l226 lab=RWL}
-C {lab_pin.sym} 3020 1200 0 0 {name=l227 lab=VDD}
-C {lab_pin.sym} 3020 1170 0 0 {name=l228 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1400 0 0 {name=MNREPDRV l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {narrow, so RWL falls after the word line} 2960 1450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2980 1400 0 0 {name=l229 lab=REPLICA_ROW_N}
-C {lab_pin.sym} 3020 1370 0 0 {name=l230 lab=RWL}
-C {lab_pin.sym} 3020 1400 0 0 {name=l231 lab=VSS}
-C {lab_pin.sym} 3020 1430 0 0 {name=l232 lab=VSS}
+T {a little over a quarter of MPDRV, so RWL rises with the word line} 2960 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 1200 0 0 {name=l209 lab=REPLICA_ROW_N}
+C {lab_pin.sym} 3020 1170 0 0 {name=l210 lab=VDD}
+C {lab_pin.sym} 3020 1200 0 0 {name=l211 lab=VDD}
+C {lab_pin.sym} 3020 1230 0 0 {name=l212 lab=RWL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1400 0 0 {name=MNREPDRV l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a little over a quarter of MNDRV, so RWL falls with the word line} 2960 1450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2980 1400 0 0 {name=l213 lab=REPLICA_ROW_N}
+C {lab_pin.sym} 3020 1370 0 0 {name=l214 lab=RWL}
+C {lab_pin.sym} 3020 1400 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 3020 1430 0 0 {name=l216 lab=VSS}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 620 470 0 0 {name=sMPS0 lab=SLOW}
 C {lab_pin.sym} 580 500 0 0 {name=gMPS0 lab=TRIM0_N}
 C {lab_pin.sym} 620 530 0 0 {name=dMPS0 lab=LOAD0}
 C {lab_pin.sym} 620 500 0 0 {name=bMPS0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MCL0 l=0.5u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MCL0 l=0.5u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=dMCL0 lab=VSS}
 C {lab_pin.sym} 580 700 0 0 {name=gMCL0 lab=LOAD0}
 C {lab_pin.sym} 620 730 0 0 {name=sMCL0 lab=VSS}
@@ -39,12 +39,12 @@ C {lab_pin.sym} 920 470 0 0 {name=sMPS1 lab=SLOW}
 C {lab_pin.sym} 880 500 0 0 {name=gMPS1 lab=TRIM1_N}
 C {lab_pin.sym} 920 530 0 0 {name=dMPS1 lab=LOAD1}
 C {lab_pin.sym} 920 500 0 0 {name=bMPS1 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MCL1A l=0.5u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MCL1A l=0.5u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 0 {name=dMCL1A lab=VSS}
 C {lab_pin.sym} 880 700 0 0 {name=gMCL1A lab=LOAD1}
 C {lab_pin.sym} 920 730 0 0 {name=sMCL1A lab=VSS}
 C {lab_pin.sym} 920 700 0 0 {name=bMCL1A lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MCL1B l=0.5u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MCL1B l=0.5u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 670 0 0 {name=dMCL1B lab=VSS}
 C {lab_pin.sym} 1080 700 0 0 {name=gMCL1B lab=LOAD1}
 C {lab_pin.sym} 1120 730 0 0 {name=sMCL1B lab=VSS}

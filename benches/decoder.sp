@@ -33,41 +33,17 @@ xcell15 bitline bitline wl vcell vss lyssram_bitcell
 cwire wl vss 8f
 .ends word_row
 
-* replica load as in the core: access gates with source, drain and bulk grounded
+* replica load as in the core: the access gates and wire of a quarter row, source, drain and bulk grounded
 .subckt replica_row rwl vss
-xgate0 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate1 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate2 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate3 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate4 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate5 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate6 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate7 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate8 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate9 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate10 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate11 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate12 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate13 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate14 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate15 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate16 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate17 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate18 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate19 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate20 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate21 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate22 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate23 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate24 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate25 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate26 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate27 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate28 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate29 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate30 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate31 vss rwl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-cwire rwl vss 8f
+xgate0 vss rwl vss vss sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate1 vss rwl vss vss sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate2 vss rwl vss vss sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate3 vss rwl vss vss sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate4 vss rwl vss vss sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate5 vss rwl vss vss sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate6 vss rwl vss vss sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate7 vss rwl vss vss sg13_lv_nmos w=0.15u l=0.65u ng=1
+cwire rwl vss 6.8f
 .ends replica_row
 
 * accesses every 3 ns: rows 5, 5, 10, 15, 0

@@ -26,39 +26,15 @@ xrow_driver WL ROW_MID VDD 0 sg13g2_inv_2
 cwire_wl WL 0 8f
 xreplica_first REPLICA_MID WLE VDD 0 sg13g2_inv_1
 xreplica_driver RWL REPLICA_MID VDD 0 sg13g2_inv_2
-cwire_rwl RWL 0 8f
-xgate0 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate1 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate2 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate3 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate4 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate5 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate6 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate7 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate8 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate9 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate10 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate11 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate12 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate13 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate14 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate15 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate16 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate17 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate18 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate19 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate20 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate21 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate22 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate23 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate24 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate25 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate26 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate27 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate28 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate29 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate30 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
-xgate31 0 RWL 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1
+cwire_rwl RWL 0 6.8f
+xgate0 0 RWL 0 0 sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate1 0 RWL 0 0 sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate2 0 RWL 0 0 sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate3 0 RWL 0 0 sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate4 0 RWL 0 0 sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate5 0 RWL 0 0 sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate6 0 RWL 0 0 sg13_lv_nmos w=0.15u l=0.65u ng=1
+xgate7 0 RWL 0 0 sg13_lv_nmos w=0.15u l=0.65u ng=1
 
 * one real column; each line also carries the gates of the other 15 columns and the
 * core's 12 fF wire estimate, and WLE the decoder inputs beyond the two stand-in gates

@@ -156,6 +156,32 @@ Read current over its row
    the pattern bench had been run at every corner on the 1.0 um gates. The row stays open
    until the phase logic and the line drivers are trimmed.
 
+Long access device alone
+   A longer access device barely lowers the cell current, because the short device runs in
+   velocity saturation: 0.2 um wide and 0.32 um long it reads 50.5 uA at tt against 64.7 uA
+   at 0.13 um (DC runs of the cell). At the minimum width and 0.5 um long it reads 32 uA,
+   but with the 0.13 um pull-ups the write margin at sf_cold fell to 8.9 mV over 40 samples
+   (write_margin bench). The pull-ups are now 0.3 um long and the access devices 0.15 um by
+   0.65 um, which read 26.6 uA at tt and 19.5 uA at fs_hot. The write margin is 210 mV at
+   sf_cold and the read SNM 232 mV at fs_hot, each the worst of 40 samples.
+
+Replica word line at a quarter of a row
+   The replica path is a dummy row gate on the four high predecode lines, driving a quarter
+   of a row's access gates and wire. A first cut took a NAND of the four HIGH_N lines in
+   place of the predecode inverter, with every device a quarter of the row's. Its four
+   parallel drains and its stack loaded the small REPLICA_HIGH node, RWL peaked at 0.49 V
+   at tt and the read hung with SEEN low. Skewed sizes let RWL through at tt but closed it
+   230 ps after the word line, and a wider stack left REPLICA_HIGH at 0.73 V at ss_cold,
+   where the read hung again. The replica is now a NOR of the four HIGH lines, as deep as a
+   row gate. At ss_cold RWL peaks at 1.09 V and falls about 50 ps after the word line.
+
+Kickback at a smaller split
+   With the split at the held code near 117 mV the kickback at tt is 15.3 mV and at fs_hot
+   16.6 mV, against 11.2 mV at tt with the 255 mV split. The latch stays longer near its
+   common mode before it splits, so more of the swing of both latch nodes reaches the
+   bitlines through the pass gates. The kickback row (at most 15 mV) then fails, and the
+   trim rule asks for a split of 116.3 mV at tt.
+
 Cases shown by simulation
 -------------------------
 
@@ -219,6 +245,13 @@ A false comment in the planted layout fault
    metal-1 line and space alone, and the 0.30 um poly contact pads under them come 0.10 um
    apart, against the 0.18 um of Gat.b.
 
+Bitlines of a wider bitcell
+   The longer access devices and pull-ups widen the bitcell from 2.80 um to 4.18 um. The
+   sense amplifier's pull-up strip, whose end contacts land on the bitlines, then no longer
+   reached them: KLayout found ten rules broken in the periphery and LVS shorted Q to VSS.
+   The array's bitlines and supplies now jog onto the periphery's own pitch in a 1 um band
+   under the array, supplies first, so that each bitline keeps clear of its neighbour.
+
 Closing the corners
 -------------------
 
@@ -240,7 +273,8 @@ Split above the plan
    With the present cell current, a full-height window of about 130 ps splits the latch by
    247 mV at tt, against the plan's 100 mV, and the code steps are 40 to 75 mV apart. A split
    near 100 mV needs a cell read current about half the present one (a weaker access device),
-   which would also lower the read current of the macro. The bitcell was left as drawn.
+   which would also lower the read current of the macro. The access device is now 0.65 um
+   long (see the long access device under read energy).
 
 Offset bench memory quantized
    With 11 bisection trials over 2 fF either way, the shift between the two previous
@@ -276,6 +310,14 @@ Memory of the last decision at ss, 1.08 V and 105 C
    previous 0. The second search now spans 0.3 fF either side of the first answer. It measures a
    shift of 5.28 mV there, against 1.3 mV at tt, so a single read at that crossing carries a
    bias of about 2.6 mV from the previous decision. The latch resolves in 741 ps there.
+
+Held window swallowed at fs_hot
+   With the fixed load taken out of the delay line and the 3.6 um WLE driver, the held code
+   split the latch by 84 mV at tt but only 24 mV at fs_hot, because WLE peaked at 88% of VDD
+   and the decoder passed only part of the narrower pulse. The WLE driver's series PMOS are
+   5 um, so WLE reaches VDD within the window, and the held code then split 151 mV at
+   fs_hot with the fixed load in place. Without it, and with a 0.4 um trim stage whose load
+   units are 0.38 um wide, code 01 splits 117 mV at tt and 85 mV at fs_hot.
 
 Model
 -----

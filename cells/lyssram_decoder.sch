@@ -154,7 +154,7 @@ C {lab_pin.sym} 3020 -30 0 0 {name=l78 lab=WL15,WL14,WL13,WL12,WL11,WL10,WL9,WL8
 C {lab_pin.sym} 3020 0 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 3020 30 0 0 {name=l80 lab=VSS}
 T {replica word line: a dummy row gate on the four high predecode lines, driving a quarter of a row's load} 1160 680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MPREP[3:0] l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MPREP[3:0] l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {NOR of the four lines; stack of four, wide enough that REPLICA_ROW_N rises just after the row gate of the selected row} 2360 850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 800 0 0 {name=l201 lab=HIGH3,HIGH2,HIGH1,HIGH0}
 C {lab_pin.sym} 2420 770 0 0 {name=l202 lab=VDD,REPLICA_STACK2,REPLICA_STACK1,REPLICA_STACK0}
@@ -172,8 +172,8 @@ C {lab_pin.sym} 2980 1200 0 0 {name=l209 lab=REPLICA_ROW_N}
 C {lab_pin.sym} 3020 1170 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} 3020 1200 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 3020 1230 0 0 {name=l212 lab=RWL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1400 0 0 {name=MNREPDRV l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {a little over a quarter of MNDRV, so RWL falls with the word line} 2960 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1400 0 0 {name=MNREPDRV l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {RWL falls about 40 ps after the word line at ss_cold} 2960 1450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 1400 0 0 {name=l213 lab=REPLICA_ROW_N}
 C {lab_pin.sym} 3020 1370 0 0 {name=l214 lab=RWL}
 C {lab_pin.sym} 3020 1400 0 0 {name=l215 lab=VSS}

@@ -173,7 +173,12 @@ Replica word line at a quarter of a row
    at tt and the read hung with SEEN low. Skewed sizes let RWL through at tt but closed it
    230 ps after the word line, and a wider stack left REPLICA_HIGH at 0.73 V at ss_cold,
    where the read hung again. The replica is now a NOR of the four HIGH lines, as deep as a
-   row gate. At ss_cold RWL peaks at 1.09 V and falls about 50 ps after the word line.
+   row gate. At ss_cold RWL peaks at 1.07 V and falls 36 ps after the word line.
+
+Narrow sample set stack
+   A trial with the sample set stack at 1.2 um in place of 2 um and the equalize driver at
+   0.6 um saved 13 fJ a read at tt, but PWR came 160 ps later at ss_cold (detector bench),
+   and read_access at ss_cold and 105 C rose to 4.66 ns. Both were returned to their sizes.
 
 Kickback at a smaller split
    With the split at the held code near 117 mV the kickback at tt is 15.3 mV and at fs_hot

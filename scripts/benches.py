@@ -483,6 +483,15 @@ def detector_deck():
     read_edge = timeline.edges[1]
     window = f"from={read_edge * 1e9:.4f}n to={(read_edge + 5e-9) * 1e9:.4f}n"
     lines.append(f".meas tran rwl_peak_v max v(xcore.RWL) {window}")
+    # WLE and the selected word line must reach the supply, not stop in a runt
+    lines.append(f".meas tran wle_peak_v max v(xcore.WLE) {window}")
+    lines.append(f".meas tran wl_peak_v max v(xcore.WL5) {window}")
+    lines.append(".meas tran wle_peak_pct param='100 * wle_peak_v / vdd'")
+    lines.append(".meas tran wl_peak_pct param='100 * wl_peak_v / vdd'")
+    # the replica may close with the word line or after it, never ahead of it
+    lines.append(f".meas tran t_wl_fall when v(xcore.WL5)='vdd/2' fall=1 td={read_edge * 1e9:.4f}n")
+    lines.append(f".meas tran t_rwl_fall when v(xcore.RWL)='vdd/2' fall=1 td={read_edge * 1e9:.4f}n")
+    lines.append(".meas tran rwl_lag_ps param='(t_rwl_fall - t_wl_fall) * 1e12'")
     lines.append(".meas tran trip_detector_v find v(PROBE_RWL) when v(xprobe.RWL_LOW)='vdd/2' fall=1 td=3n")
     lines.append(".meas tran trip_seen_v find v(PROBE_RWL) when v(xprobe.SEEN)='vdd/2' rise=1 td=3n")
     lines.append(".meas tran rwl_peak_mv param='1000 * rwl_peak_v'")

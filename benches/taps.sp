@@ -19,22 +19,22 @@ xline3 IN3 VDD VDD OUT3 VDD 0 lyssram_delay_line
 * tap load: the set NMOS of the sample-done latch, the TAP pair of the WLE driver and a little wire
 xloadn0 0 OUT0 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 xloadp0 VDD OUT0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xwlep0 VDD OUT0 VDD VDD sg13_lv_pmos w=5.0u l=0.13u ng=1
+xwlep0 VDD OUT0 VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=1
 xwlen0 0 OUT0 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
 cwire0 OUT0 0 2f
 xloadn1 0 OUT1 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 xloadp1 VDD OUT1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xwlep1 VDD OUT1 VDD VDD sg13_lv_pmos w=5.0u l=0.13u ng=1
+xwlep1 VDD OUT1 VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=1
 xwlen1 0 OUT1 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
 cwire1 OUT1 0 2f
 xloadn2 0 OUT2 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 xloadp2 VDD OUT2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xwlep2 VDD OUT2 VDD VDD sg13_lv_pmos w=5.0u l=0.13u ng=1
+xwlep2 VDD OUT2 VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=1
 xwlen2 0 OUT2 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
 cwire2 OUT2 0 2f
 xloadn3 0 OUT3 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=1
 xloadp3 VDD OUT3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xwlep3 VDD OUT3 VDD VDD sg13_lv_pmos w=5.0u l=0.13u ng=1
+xwlep3 VDD OUT3 VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=1
 xwlen3 0 OUT3 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
 cwire3 OUT3 0 2f
 

@@ -67,7 +67,7 @@ C {lab_pin.sym} 620 170 0 0 {name=l22 lab=LOW3,LOW2,LOW1,LOW0}
 C {lab_pin.sym} 620 200 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 230 0 0 {name=l24 lab=VSS}
 T {high predecode gated by WLE, A3 A2 into HIGH0 to HIGH3} 1160 -720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPHIGHE[3:0] l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPHIGHE[3:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {alone closes the word line; rises about as fast as the stack of three falls} 1160 -550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 -600 0 0 {name=l25 lab=WLE}
 C {lab_pin.sym} 1220 -630 0 0 {name=l26 lab=VDD}
@@ -85,8 +85,8 @@ C {lab_pin.sym} 1180 -200 0 0 {name=l33 lab=A2,A2_N,A2,A2_N}
 C {lab_pin.sym} 1220 -230 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 1220 -200 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 1220 -170 0 0 {name=l36 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNHIGHE[3:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack of three, WLE next to the output so its edge is fastest; wide, so a 120 ps WLE pulse passes whole} 1160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNHIGHE[3:0] l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of three, WLE next to the output so its edge is fastest; 1.3 um, which keeps WLE light enough to reach VDD within the window} 1160 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 0 0 0 {name=l37 lab=WLE}
 C {lab_pin.sym} 1220 -30 0 0 {name=l38 lab=HIGH_N3,HIGH_N2,HIGH_N1,HIGH_N0}
 C {lab_pin.sym} 1220 0 0 0 {name=l39 lab=VSS}

@@ -11,13 +11,13 @@ C {opin.sym} -400 -210 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=VSS}
 T {trim stage: its falling output carries the switched loads} 0 400 0 0 0.3 0.3 {}
-T {NMOS 0.4 um and no fixed load, so the held code gives the cell about 100 mV; a load unit adds about 14 ps at tt} 0 440 0 0 0.2 0.2 {}
+T {NMOS 0.8 um and no fixed load, so the held window splits the latch by about 115 mV at tt; load units scaled with it} 0 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=sMPA lab=VDD}
 C {lab_pin.sym} -20 500 0 0 {name=gMPA lab=IN}
 C {lab_pin.sym} 20 530 0 0 {name=dMPA lab=SLOW}
 C {lab_pin.sym} 20 500 0 0 {name=bMPA lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MNA l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MNA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=dMNA lab=SLOW}
 C {lab_pin.sym} -20 700 0 0 {name=gMNA lab=IN}
 C {lab_pin.sym} 20 730 0 0 {name=sMNA lab=VSS}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 620 470 0 0 {name=sMPS0 lab=SLOW}
 C {lab_pin.sym} 580 500 0 0 {name=gMPS0 lab=TRIM0_N}
 C {lab_pin.sym} 620 530 0 0 {name=dMPS0 lab=LOAD0}
 C {lab_pin.sym} 620 500 0 0 {name=bMPS0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MCL0 l=0.5u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MCL0 l=0.5u w=0.76u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=dMCL0 lab=VSS}
 C {lab_pin.sym} 580 700 0 0 {name=gMCL0 lab=LOAD0}
 C {lab_pin.sym} 620 730 0 0 {name=sMCL0 lab=VSS}
@@ -39,12 +39,12 @@ C {lab_pin.sym} 920 470 0 0 {name=sMPS1 lab=SLOW}
 C {lab_pin.sym} 880 500 0 0 {name=gMPS1 lab=TRIM1_N}
 C {lab_pin.sym} 920 530 0 0 {name=dMPS1 lab=LOAD1}
 C {lab_pin.sym} 920 500 0 0 {name=bMPS1 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MCL1A l=0.5u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MCL1A l=0.5u w=0.76u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 0 {name=dMCL1A lab=VSS}
 C {lab_pin.sym} 880 700 0 0 {name=gMCL1A lab=LOAD1}
 C {lab_pin.sym} 920 730 0 0 {name=sMCL1A lab=VSS}
 C {lab_pin.sym} 920 700 0 0 {name=bMCL1A lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MCL1B l=0.5u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MCL1B l=0.5u w=0.76u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 670 0 0 {name=dMCL1B lab=VSS}
 C {lab_pin.sym} 1080 700 0 0 {name=gMCL1B lab=LOAD1}
 C {lab_pin.sym} 1120 730 0 0 {name=sMCL1B lab=VSS}

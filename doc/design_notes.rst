@@ -319,10 +319,16 @@ Memory of the last decision at ss, 1.08 V and 105 C
 Held window swallowed at fs_hot
    With the fixed load taken out of the delay line and the 3.6 um WLE driver, the held code
    split the latch by 84 mV at tt but only 24 mV at fs_hot, because WLE peaked at 88% of VDD
-   and the decoder passed only part of the narrower pulse. The WLE driver's series PMOS are
-   5 um, so WLE reaches VDD within the window, and the held code then split 151 mV at
-   fs_hot with the fixed load in place. Without it, and with a 0.4 um trim stage whose load
-   units are 0.38 um wide, code 01 splits 117 mV at tt and 85 mV at fs_hot.
+   and the decoder passed only part of the narrower pulse. A 5 um driver still left WLE at
+   89 to 92% of VDD at tt, ff_hot and fs_hot. The series PMOS of the WLE driver are now
+   6.5 um and the WLE gates of the high predecode 0.8 and 1.3 um, so WLE reaches VDD within
+   the window, and the split at the held code rose to 171 mV at tt and 146 mV at fs_hot. The
+   window was then shortened by a trim stage of 0.8 um with load units scaled to 0.76 um and
+   a WLE pull-down of 1.7 um. With a 1.92 um pull-down code 01 split 114 mV at tt, but code
+   00 then left RWL under the trip point of the seen latch, the read hung and the trim
+   search had no figure for that code. A trial that widened the PMOS of the delay-line start to
+   2 um, so that the delay line started ahead of WLE, left the latch split near zero and
+   read 8 bits wrong at tt, and was dropped.
 
 Model
 -----

@@ -173,7 +173,8 @@ Replica word line at a quarter of a row
    at tt and the read hung with SEEN low. Skewed sizes let RWL through at tt but closed it
    230 ps after the word line, and a wider stack left REPLICA_HIGH at 0.73 V at ss_cold,
    where the read hung again. The replica is now a NOR of the four HIGH lines, as deep as a
-   row gate. At ss_cold RWL peaks at 1.07 V and falls 36 ps after the word line.
+   row gate. At ss_cold RWL peaks at 1.08 V and falls 36 ps after the word line (detector
+   bench), and at ff_hot 3 ps after it.
 
 Narrow sample set stack
    A trial with the sample set stack at 1.2 um in place of 2 um and the equalize driver at
@@ -185,7 +186,8 @@ Kickback at a smaller split
    16.6 mV, against 11.2 mV at tt with the 255 mV split. The latch stays longer near its
    common mode before it splits, so more of the swing of both latch nodes reaches the
    bitlines through the pass gates. The kickback row (at most 15 mV) then fails, and the
-   trim rule asks for a split of 116.3 mV at tt.
+   trim rule asks for a split of 116.3 mV at tt. With the window that the held code now
+   gives, the split at tt is 130.6 mV and the kickback 15.1 mV (trim bench).
 
 Cases shown by simulation
 -------------------------

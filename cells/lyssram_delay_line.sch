@@ -23,28 +23,28 @@ C {lab_pin.sym} -20 700 0 0 {name=gMNA lab=IN}
 C {lab_pin.sym} 20 730 0 0 {name=sMNA lab=VSS}
 C {lab_pin.sym} 20 700 0 0 {name=bMNA lab=VSS}
 T {PMOS switches pass the high part of the swing, where the delay is set} 600 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPS0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPS0 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=sMPS0 lab=SLOW}
 C {lab_pin.sym} 580 500 0 0 {name=gMPS0 lab=TRIM0_N}
 C {lab_pin.sym} 620 530 0 0 {name=dMPS0 lab=LOAD0}
 C {lab_pin.sym} 620 500 0 0 {name=bMPS0 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MCL0 l=0.5u w=0.76u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MCL0 l=0.5u w=1.14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=dMCL0 lab=VSS}
 C {lab_pin.sym} 580 700 0 0 {name=gMCL0 lab=LOAD0}
 C {lab_pin.sym} 620 730 0 0 {name=sMCL0 lab=VSS}
 C {lab_pin.sym} 620 700 0 0 {name=bMCL0 lab=VSS}
-T {twice the switch for two units} 900 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPS1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twice the switch for two units; the units are 1.14 um wide, so the smallest step is above 10 ps at ff_hot} 900 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPS1 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 0 {name=sMPS1 lab=SLOW}
 C {lab_pin.sym} 880 500 0 0 {name=gMPS1 lab=TRIM1_N}
 C {lab_pin.sym} 920 530 0 0 {name=dMPS1 lab=LOAD1}
 C {lab_pin.sym} 920 500 0 0 {name=bMPS1 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MCL1A l=0.5u w=0.76u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MCL1A l=0.5u w=1.14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 0 {name=dMCL1A lab=VSS}
 C {lab_pin.sym} 880 700 0 0 {name=gMCL1A lab=LOAD1}
 C {lab_pin.sym} 920 730 0 0 {name=sMCL1A lab=VSS}
 C {lab_pin.sym} 920 700 0 0 {name=bMCL1A lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MCL1B l=0.5u w=0.76u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 700 0 0 {name=MCL1B l=0.5u w=1.14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 670 0 0 {name=dMCL1B lab=VSS}
 C {lab_pin.sym} 1080 700 0 0 {name=gMCL1B lab=LOAD1}
 C {lab_pin.sym} 1120 730 0 0 {name=sMCL1B lab=VSS}

@@ -187,7 +187,8 @@ Kickback at a smaller split
    common mode before it splits, so more of the swing of both latch nodes reaches the
    bitlines through the pass gates. The kickback row (at most 15 mV) then fails, and the
    trim rule asks for a split of 116.3 mV at tt. With the window that the held code now
-   gives, the split at tt is 130.6 mV and the kickback 15.1 mV (trim bench).
+   gives, the split at tt is 130.6 mV and the kickback 15.1 mV (trim bench), and at ff_hot
+   the split is 118.5 mV and the kickback 21.7 mV (kickback bench).
 
 Cases shown by simulation
 -------------------------
@@ -325,8 +326,10 @@ Held window swallowed at fs_hot
    89 to 92% of VDD at tt, ff_hot and fs_hot. The series PMOS of the WLE driver are now
    6.5 um and the WLE gates of the high predecode 0.8 and 1.3 um, so WLE reaches VDD within
    the window, and the split at the held code rose to 171 mV at tt and 146 mV at fs_hot. The
-   window was then shortened by a trim stage of 0.8 um with load units scaled to 0.76 um and
-   a WLE pull-down of 1.7 um. With a 1.92 um pull-down code 01 split 114 mV at tt, but code
+   window was then shortened by a trim stage of 0.8 um and a WLE pull-down of 1.7 um. Load
+   units scaled to 0.76 um left the smallest step between taps at 6.7 ps at ff_hot (taps
+   bench), so the units are 1.14 um wide and their switches 0.9 and 1.8 um, which gives
+   10.7 ps. With a 1.92 um pull-down code 01 split 114 mV at tt, but code
    00 then left RWL under the trip point of the seen latch, the read hung and the trim
    search had no figure for that code. A trial that widened the PMOS of the delay-line start to
    2 um, so that the delay line started ahead of WLE, left the latch split near zero and

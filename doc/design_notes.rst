@@ -186,9 +186,10 @@ Kickback at a smaller split
    16.6 mV, against 11.2 mV at tt with the 255 mV split. The latch stays longer near its
    common mode before it splits, so more of the swing of both latch nodes reaches the
    bitlines through the pass gates. The kickback row (at most 15 mV) then fails, and the
-   trim rule asks for a split of 116.3 mV at tt. With the window that the held code now
-   gives, the split at tt is 130.6 mV and the kickback 15.1 mV (trim bench), and at ff_hot
-   the split is 118.5 mV and the kickback 21.7 mV (kickback bench).
+   trim rule asks for a split of 116.3 mV at tt. With a window 7 ps shorter than the present
+   one the split was 130.6 mV at tt with a kickback of 15.1 mV (trim bench), and 118.5 mV at
+   ff_hot with a kickback of 21.7 mV (kickback bench). With the present window the held code
+   splits the latch by 145.4 mV at tt, with a kickback of 15.3 mV (trim bench).
 
 Cases shown by simulation
 -------------------------

@@ -562,12 +562,20 @@ def detector_deck():
     return "\n".join(lines) + "\n"
 
 
-def energy_deck():
-    words = [0x5555, 0xAAAA]
-    cycles = [cycle(), cycle("write", 0, words[0]), cycle("write", 1, words[1])]
+ENERGY_WORDS = (0x5555, 0xAAAA)
+
+
+def energy_timeline():
+    """A checkerboard and its complement written, then read four times, each read flipping every output."""
+    cycles = [cycle(), cycle("write", 0, ENERGY_WORDS[0]), cycle("write", 1, ENERGY_WORDS[1])]
     cycles += [cycle("read", index % 2) for index in (1, 0, 1, 0)] + [cycle()]
     timeline = Timeline(cycles)
     timeline.levels = enable_waves(timeline)
+    return timeline
+
+
+def energy_deck():
+    timeline = energy_timeline()
     lines = [
         "lyssram read energy by block group",
         KIT_CELLS,
@@ -582,11 +590,11 @@ def energy_deck():
     lines += ["", f"xcore {BUS['AQ']} {BUS['DQ']} PCH_N WLEN SENSE WREN TRIM0 TRIM1 {BUS['Q']} {supplies} 0 "
               "lyssram_core_split", ""]
 
-    lines += read_energy(timeline, words, {group: f"v{group}" for group in GROUPS})
+    lines += read_energy(timeline, {group: f"v{group}" for group in GROUPS})
     return "\n".join(lines) + "\n"
 
 
-def read_energy(timeline, words, meters, extra=()):
+def read_energy(timeline, meters, extra=()):
     """Energy of each meter over the last two reads, which each flip every output, and the reads checked."""
     start = timeline.edges[5] - 1e-9
     stop = timeline.edges[7] - 1e-9
@@ -597,7 +605,7 @@ def read_energy(timeline, words, meters, extra=()):
         lines.append(f".meas tran e_{name}_fj param='-q_{name} * vdd / 2 * 1e15'")
     lines.append(f".meas tran e_read_fj param='{' + '.join(f'e_{name}_fj' for name in meters)}'")
     lines += [line.format(window=window) for line in extra]
-    expected = [(3 + index, words[(1, 0, 1, 0)[index]]) for index in range(4)]
+    expected = [(3 + index, ENERGY_WORDS[(1, 0, 1, 0)[index]]) for index in range(4)]
     checks, totals = reads_checked(timeline, expected, 3, "read")
     lines += checks
     lines.append(f".meas tran errors param='{' + '.join(totals)}'")
@@ -661,11 +669,7 @@ def consumer_core():
 
 
 def energy_consumers_deck():
-    words = [0x5555, 0xAAAA]
-    cycles = [cycle(), cycle("write", 0, words[0]), cycle("write", 1, words[1])]
-    cycles += [cycle("read", index % 2) for index in (1, 0, 1, 0)] + [cycle()]
-    timeline = Timeline(cycles)
-    timeline.levels = enable_waves(timeline)
+    timeline = energy_timeline()
     core, ports = consumer_core()
     lines = [
         "lyssram read energy by consumer, schematic column with estimated wiring",
@@ -688,7 +692,7 @@ def energy_consumers_deck():
     supply_check = [".meas tran q_supply integ i(vsupply) {window}",
                     ".meas tran e_supply_fj param='-q_supply * vdd / 2 * 1e15'",
                     ".meas tran e_unassigned_fj param='e_supply_fj - e_read_fj'"]
-    lines += read_energy(timeline, words, {consumer: f"vmeter_{consumer}" for consumer in consumers}, supply_check)
+    lines += read_energy(timeline, {consumer: f"vmeter_{consumer}" for consumer in consumers}, supply_check)
     return "\n".join(lines) + "\n"
 
 

@@ -70,23 +70,28 @@ def test_power_up_settles_before_the_first_edge(name):
             assert all(time == 0 or time >= 5.0 for time in times[1:]), line[:40]
 
 
+def first_cycles(build):
+    """The cycles of the first timeline that a deck builder makes."""
+    captured = []
+    original = benches.Timeline
+
+    def spy(cycles):
+        captured.append(list(cycles))
+        return original(cycles)
+
+    benches.Timeline = spy
+    try:
+        build()
+    finally:
+        benches.Timeline = original
+    return captured[0]
+
+
 def test_no_access_before_the_third_edge_after_reset():
     # the reset-release flag passes two flip-flops, and the clock gate samples it before its edge
     for build in (benches.access_deck, benches.pattern_deck, benches.main_deck, benches.read_current_deck,
                   benches.standby_deck):
-        captured = []
-        original = benches.Timeline
-
-        def spy(cycles):
-            captured.append(list(cycles))
-            return original(cycles)
-
-        benches.Timeline = spy
-        try:
-            build()
-        finally:
-            benches.Timeline = original
-        cycles = captured[0]
+        cycles = first_cycles(build)
         resets = [index for index, step in enumerate(cycles) if step["reset"]]
         for reset in resets:
             later = [index for index, step in enumerate(cycles)
@@ -222,19 +227,7 @@ def test_pattern_checks_fifteen_words_and_keeps_the_interrupted_write():
 
 
 def test_pattern_idle_cycles_are_short():
-    captured = []
-    original = benches.Timeline
-
-    def spy(cycles):
-        captured.append(list(cycles))
-        return original(cycles)
-
-    benches.Timeline = spy
-    try:
-        benches.pattern_deck()
-    finally:
-        benches.Timeline = original
-    cycles = captured[0]
+    cycles = first_cycles(benches.pattern_deck)
     assert all(step["period"] <= 5e-9 for step in cycles if step["kind"] == "idle")
     assert sum(step["kind"] == "write" for step in cycles) == 17
     assert sum(step["kind"] == "read" for step in cycles) == 16
